@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CONFIG := signoff/lifecapmonitor.toml
+CORNER ?= tt
+
+.PHONY: all rtl test test-python test-sequencer scan signoff clean
+
+all: rtl
+
+rtl: build/rtl/lifecap_sequencer.vvp build/rtl/lifecap_sequencer_tb.vvp
+
+build/rtl/lifecap_sequencer.vvp: benches/cosim/lifecap_sequencer_cosim.sv rtl/lifecap_sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/lifecap_sequencer_tb.vvp: rtl/lifecap_sequencer.sv tests/sequencer/lifecap_sequencer_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+test: test-sequencer test-python
+
+test-sequencer: build/rtl/lifecap_sequencer_tb.vvp
+	vvp -n $<
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# field scan on transistors, one corner without mismatch
+scan: rtl
+	$(PYTHON) -m lifecap.scan --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+lifecap noise per CDS result, estimated from .noise
+.options sparse
+
+* supplies, bias and references
+vdda vdda 0 {vdd}
+vccd vccd 0 {vdd}
+ibias vdda ibias_pin 10u
+vref1_source vref1_bench 0 {vref1}
+rvref1 vref1_bench vref1 100
+vcm_source vcm_bench 0 {vcm}
+rvcm vcm_bench vcm 100
+
+* static phases through the sequencer's output drivers, levels set in .control
+vpd pd 0 0
+vsel0 sel0 0 {vdd}
+vreset reset 0 {vdd}
+vsample sample 0 {vdd}
+vwide sample_wide 0 {vdd}
+vhold hold 0 0
+vref_vref1 ref_vref1 0 {vdd}
+vref_vcm ref_vcm 0 0
+xpd_buf pd 0 0 vccd vccd pd_drive sky130_fd_sc_hd__buf_2
+xpd_inv pd 0 0 vccd vccd pd_b_drive sky130_fd_sc_hd__inv_2
+xsel0_buf sel0 0 0 vccd vccd sel0_drive sky130_fd_sc_hd__buf_2
+xreset_buf reset 0 0 vccd vccd reset_drive sky130_fd_sc_hd__buf_4
+xsample_buf sample 0 0 vccd vccd sample_drive sky130_fd_sc_hd__buf_4
+xwide_buf sample_wide 0 0 vccd vccd wide_drive sky130_fd_sc_hd__buf_4
+xhold_buf hold 0 0 vccd vccd hold_drive sky130_fd_sc_hd__buf_4
+xvref1_buf ref_vref1 0 0 vccd vccd vref1_drive sky130_fd_sc_hd__buf_4
+xvcm_buf ref_vcm 0 0 vccd vccd vcm_drive sky130_fd_sc_hd__buf_4
+
+* the stage
+xbias vdda 0 ibias_pin pd_drive pd_b_drive ota_bias buffer_bias lifecap_bias
+xota vdda 0 vcm sum ota_out ota_bias pd_drive pd_b_drive lifecap_ota
+xbuffer vdda 0 ota_out pin_out buffer_bias pd_drive pd_b_drive lifecap_buffer
+xarray vccd 0 vcm vref1 sum ota_out sel0_drive 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ reset_drive sample_drive wide_drive hold_drive vref1_drive vcm_drive lifecap_array
+cota_out_wire ota_out 0 30f
+cpin_wire pin_out 0 50f
+
+* tester pin
+rpin pin_out pin 1k
+cpin pin 0 20p
+
+* dc loop for the hold configuration, open above a few hertz
+vlevel sum loop_middle 0
+lloop loop_middle ota_out 1e9
+
+* ac ground on the output, only for the island capacitance run
+cground ota_out ground_switch 1
+rground ground_switch 0 1e15
+
+* island probe: its output is the charge frozen on the summing node, divided by the feedback unit
+eisland island 0 vol='(1 + island_ratio) * v(sum) - v(ota_out)'
+.param island_ratio = 0.3
+rinject_return inject 0 1e15
+iinject sum inject dc 0 ac 0
+
+* resistor and capacitor for the kT/C check of this deck
+rcheck check 0 10k
+xcheck check 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+.control
+set num_threads=1
+let hi = @vdda[dc]
+let boltzmann_t = 1.380649e-23 * (273.15 + @@temp)
+
+* kT/C check
+noise v(check) vcm_source dec 20 1 1e11
+let ktc_check_uv = 1e6 * sqrt(onoise_total)
+destroy all
+
+* sample configuration: charge on the selected unit at the top-plate opening
+op
+noise v(xarray.top0, xarray.bottom0) vcm_source dec 20 1 1e11
+let unit_uv = 1e6 * sqrt(onoise_total)
+destroy all
+
+* island capacitance, isolated summing node (tick 7), output held at ac ground
+alter vreset dc = 0
+alter @rground[resistance] = 1e-3
+alter iinject ac = 1
+op
+ac lin 1 1meg 1meg
+let island_f = 1 / (2 * 3.141592653589793 * 1e6 * abs(v(sum)))
+let feedback_f = @c.xarray.xfeedback.c1[capacitance]
+destroy all
+alter iinject ac = 0
+alter @rground[resistance] = 1e15
+let parasitic_ratio = island_f / feedback_f - 1
+alterparam island_ratio = $&parasitic_ratio
+reset
+
+* frozen summing-node charge at the feedback reset opening
+alter vreset dc = $&hi
+op
+noise v(island) vcm_source dec 20 1 1e11
+let island_uv = 1e6 * sqrt(onoise_total)
+destroy all
+
+* hold configuration at both output levels: amplifier, buffer and switches at the pin
+alter vreset dc = 0
+alter vsample dc = 0
+alter vwide dc = 0
+alter vhold dc = $&hi
+op
+noise v(pin) vcm_source dec 20 1 1e11
+let hold_low_uv = 1e6 * sqrt(onoise_total)
+destroy all
+alter vlevel dc = 0.3
+op
+noise v(pin) vcm_source dec 20 1 1e11
+let hold_high_uv = 1e6 * sqrt(onoise_total)
+destroy all
+
+* one CDS result: two independent halves
+let half_sq = unit_uv^2 + island_uv^2
+let noise_uv = sqrt(2 * half_sq + hold_low_uv^2 + hold_high_uv^2)
+let ktc_expected_uv = 1e6 * sqrt(boltzmann_t / @c.xcheck.c1[capacitance])
+echo "ktc_check_uv = $&ktc_check_uv"
+echo "ktc_expected_uv = $&ktc_expected_uv"
+echo "unit_sample_uv = $&unit_uv"
+echo "island_parasitic_ratio = $&parasitic_ratio"
+echo "island_reset_uv = $&island_uv"
+echo "hold_low_uv = $&hold_low_uv"
+echo "hold_high_uv = $&hold_high_uv"
+echo "noise_uv = $&noise_uv"
+.endc
+.end

@@ -1,0 +1,58 @@
+lifecap supply current in power-down and during a scan
+.include $ROOT/cells/lifecap_top.spice
+.include $ROOT/benches/cosim/lifecap_sequencer.spice
+
+* bench supplies and references
+vdda vdda 0 {vdd}
+vccd vccd 0 {vdd}
+vref1_source vref1_bench 0 {vref1}
+rvref1 vref1_bench vref1 100
+vcm_source vcm_bench 0 {vcm}
+rvcm vcm_bench vcm 100
+
+* tester pin
+rpin pin_out pin 1k
+cpin pin 0 20p
+
+* tester controls, 1 ns edges behind 50 ohm
+vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+rclk clk_source clk 50
+cclk clk 0 20f
+rrst rst_source rst_n 50
+rwake wake_source wake 50
+rtm tm_source tm 50
+rstrobe strobe_source strobe 50
+
+xsequencer clk rst_n wake tm strobe pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
++ sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm valid frame busy
++ lifecap_sequencer_cosim
+xtop vdda vccd 0 ibias_pin vref1 vcm pin_out pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
++ sel10 sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm lifecap_top
+
+* power-down under reset with the bench bias off, then bias on, reset released and a field scan
+ibias vdda ibias_pin pwl(0 0 2u 0 2.01u 10u)
+vrst rst_source 0 pwl(0 0 2.1u 0 2.101u {vdd})
+vwake wake_source 0 pwl(0 0 2.2u 0 2.201u {vdd})
+vtm tm_source 0 0
+vstrobe strobe_source 0 0
+
+.control
+set num_threads=1
+save v(pin) vdda#branch vccd#branch
+tran 10n 7.5u
+
+* currents into the supplies' positive pins are negative in ngspice
+meas tran pd_vdda avg vdda#branch from=1u to=2u
+meas tran pd_vccd avg vccd#branch from=1u to=2u
+meas tran active_vdda avg vdda#branch from=3.5u to=7.5u
+meas tran active_vccd avg vccd#branch from=3.5u to=7.5u
+let pd_current_na = -1e9 * pd_vdda
+let pd_vccd_current_na = -1e9 * pd_vccd
+let active_current_ma = -1e3 * (active_vdda + active_vccd)
+let active_vdda_current_ma = -1e3 * active_vdda
+echo "pd_current_na = $&pd_current_na"
+echo "pd_vccd_current_na = $&pd_vccd_current_na"
+echo "active_current_ma = $&active_current_ma"
+echo "active_vdda_current_ma = $&active_vdda_current_ma"
+.endc
+.end
