@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lifecapmonitor.toml
 CORNER ?= tt
 
-.PHONY: all rtl test test-python test-sequencer scan signoff clean
+.PHONY: all rtl tools test test-python test-sequencer scan signoff clean
 
 all: rtl
 
@@ -16,16 +16,21 @@ build/rtl/lifecap_sequencer_tb.vvp: rtl/lifecap_sequencer.sv tests/sequencer/lif
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-test: test-sequencer test-python
+# pytest is not part of the machine image, so it is installed on first use
+tools:
+	@for tool in ngspice iverilog vvp; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+
+test: tools test-sequencer test-python
 
 test-sequencer: build/rtl/lifecap_sequencer_tb.vvp
 	vvp -n $<
 
-test-python:
+test-python: tools
 	$(PYTHON) -m pytest -q tests
 
 # field scan on transistors, one corner without mismatch
-scan: rtl
+scan: tools rtl
 	$(PYTHON) -m lifecap.scan --corner $(CORNER)
 
 signoff: all

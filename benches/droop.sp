@@ -88,7 +88,7 @@ let junction_sum = junction_sum + @m.xtop.xarray.xtile15.xhold_n.msky130_fd_pr__
 let junction_sum = junction_sum - @m.xtop.xarray.xtile15.xhold_p.msky130_fd_pr__pfet_01v8_lvt[ibs]
 let junction_sum = junction_sum + @m.xtop.xarray.xreset_sum_n.msky130_fd_pr__nfet_01v8_lvt[ibd]
 let junction_sum = junction_sum - @m.xtop.xarray.xreset_sum_p.msky130_fd_pr__pfet_01v8_lvt[ibd]
-let sum_junction_pa = 1e12 * abs(junction_sum[length(junction_sum) - 1])
+let sum_junction_pa = 1e12 * abs(junction_sum)
 echo "sum_junction_pa = $&sum_junction_pa"
 .endc
 .end

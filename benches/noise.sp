@@ -10,7 +10,7 @@ rvref1 vref1_bench vref1 100
 vcm_source vcm_bench 0 {vcm}
 rvcm vcm_bench vcm 100
 
-* static phases through the sequencer's output drivers, levels set in .control
+* static phases through the sequencer's output drivers, levels set below
 vpd pd 0 0
 vsel0 sel0 0 {vdd}
 vreset reset 0 {vdd}
@@ -56,6 +56,14 @@ eisland island 0 vol='(1 + island_ratio) * v(sum) - v(ota_out)'
 rinject_return inject 0 1e15
 iinject sum inject dc 0 ac 0
 
+* noise analyses need an input source, this one drives nothing
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1k
+
+* bench temperature for kT
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1meg
+
 * resistor and capacitor for the kT/C check of this deck
 rcheck check 0 10k
 xcheck check 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -63,67 +71,77 @@ xcheck check 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .control
 set num_threads=1
 let hi = @vdda[dc]
-let boltzmann_t = 1.380649e-23 * (273.15 + @@temp)
+set hi = $&hi
 
-* kT/C check
-noise v(check) vcm_source dec 20 1 1e11
-let ktc_check_uv = 1e6 * sqrt(onoise_total)
+* kT/C check on a resistor and one unit, total against the integral used below
+op
+let kelvin = 273.15 + v(temperature)
+let expected = 1e6 * sqrt(1.380649e-23 * kelvin / @c.xcheck.c1[capacitance])
+set ktc_expected_uv = $&expected
+noise v(check) vnoise_input dec 20 1 1e11
+let total = 1e6 * onoise_total
+set ktc_check_uv = $&total
+setplot previous
+let integral = integ(onoise_spectrum^2)
+let total = 1e6 * sqrt(integral[length(integral) - 1])
+set ktc_integral_uv = $&total
 destroy all
 
-* sample configuration: charge on the selected unit at the top-plate opening
-op
-noise v(xarray.top0, xarray.bottom0) vcm_source dec 20 1 1e11
-let unit_uv = 1e6 * sqrt(onoise_total)
+* sample configuration: charge on the selected unit at the top-plate opening, full bandwidth
+noise v(xarray.top0, xarray.bottom0) vnoise_input dec 20 1 1e11
+let total = 1e6 * onoise_total
+set unit_uv = $&total
 destroy all
 
 * island capacitance, isolated summing node (tick 7), output held at ac ground
 alter vreset dc = 0
 alter @rground[resistance] = 1e-3
 alter iinject ac = 1
-op
 ac lin 1 1meg 1meg
-let island_f = 1 / (2 * 3.141592653589793 * 1e6 * abs(v(sum)))
-let feedback_f = @c.xarray.xfeedback.c1[capacitance]
+let island = 1 / (2 * 3.141592653589793 * 1e6 * abs(v(sum)))
+let ratio = island / @c.xarray.xfeedback.c1[capacitance] - 1
+set parasitic_ratio = $&ratio
 destroy all
-alter iinject ac = 0
-alter @rground[resistance] = 1e15
-let parasitic_ratio = island_f / feedback_f - 1
-alterparam island_ratio = $&parasitic_ratio
+alterparam island_ratio = $parasitic_ratio
 reset
 
-* frozen summing-node charge at the feedback reset opening
-alter vreset dc = $&hi
-op
-noise v(island) vcm_source dec 20 1 1e11
-let island_uv = 1e6 * sqrt(onoise_total)
+* frozen summing-node charge at the feedback reset opening, full bandwidth
+noise v(island) vnoise_input dec 20 1 1e11
+let total = 1e6 * onoise_total
+set island_uv = $&total
 destroy all
 
-* hold configuration at both output levels: amplifier, buffer and switches at the pin
+* hold configuration at both output levels, at the pin
+* the spectrum is weighted by the difference of two samples one half apart, so the bench's
+* own 5 hz resonance of the dc loop inductor with the feedback unit drops out with the flicker
 alter vreset dc = 0
 alter vsample dc = 0
 alter vwide dc = 0
-alter vhold dc = $&hi
-op
-noise v(pin) vcm_source dec 20 1 1e11
-let hold_low_uv = 1e6 * sqrt(onoise_total)
+alter vhold dc = $hi
+noise v(pin) vnoise_input dec 20 1 1e11
+setplot previous
+let integral = integ(onoise_spectrum^2 * 2 * sin(pi * frequency * 1e-6)^2)
+let total = 1e6 * sqrt(integral[length(integral) - 1])
+set hold_low_uv = $&total
 destroy all
 alter vlevel dc = 0.3
-op
-noise v(pin) vcm_source dec 20 1 1e11
-let hold_high_uv = 1e6 * sqrt(onoise_total)
+noise v(pin) vnoise_input dec 20 1 1e11
+setplot previous
+let integral = integ(onoise_spectrum^2 * 2 * sin(pi * frequency * 1e-6)^2)
+let total = 1e6 * sqrt(integral[length(integral) - 1])
+set hold_high_uv = $&total
 destroy all
 
 * one CDS result: two independent halves
-let half_sq = unit_uv^2 + island_uv^2
-let noise_uv = sqrt(2 * half_sq + hold_low_uv^2 + hold_high_uv^2)
-let ktc_expected_uv = 1e6 * sqrt(boltzmann_t / @c.xcheck.c1[capacitance])
-echo "ktc_check_uv = $&ktc_check_uv"
-echo "ktc_expected_uv = $&ktc_expected_uv"
-echo "unit_sample_uv = $&unit_uv"
-echo "island_parasitic_ratio = $&parasitic_ratio"
-echo "island_reset_uv = $&island_uv"
-echo "hold_low_uv = $&hold_low_uv"
-echo "hold_high_uv = $&hold_high_uv"
-echo "noise_uv = $&noise_uv"
+let noise = sqrt(2 * ($unit_uv^2 + $island_uv^2) + $hold_low_uv^2 + $hold_high_uv^2)
+echo "ktc_check_uv = $ktc_check_uv"
+echo "ktc_integral_uv = $ktc_integral_uv"
+echo "ktc_expected_uv = $ktc_expected_uv"
+echo "unit_sample_uv = $unit_uv"
+echo "island_parasitic_ratio = $parasitic_ratio"
+echo "island_reset_uv = $island_uv"
+echo "hold_low_uv = $hold_low_uv"
+echo "hold_high_uv = $hold_high_uv"
+echo "noise_uv = $&noise"
 .endc
 .end
