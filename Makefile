@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lifecapmonitor.toml
 CORNER ?= tt
 
-.PHONY: all rtl tools test test-python test-sequencer scan signoff clean
+.PHONY: all rtl tools test test-python test-sequencer scan plots signoff clean
 
 all: rtl
 
@@ -32,6 +32,11 @@ test-python: tools
 # field scan on transistors, one corner without mismatch
 scan: tools rtl
 	$(PYTHON) -m lifecap.scan --corner $(CORNER)
+
+# datasheet plots, generated files committed under doc/plots
+plots: tools rtl
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m lifecap.waveform --corner tt
 
 signoff: all
 	signoff run $(CONFIG)
