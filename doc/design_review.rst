@@ -111,5 +111,10 @@ Open items also stand in ``signoff/pending``.
      - serious
      - The sampled noise is integrated at full bandwidth on the unit (across its plates) and on
        the summing-node island (its charge divided by the feedback unit), and added to the hold
-       noise at the pin for each half.
-     - noise row.
+       noise at the pin for each half. The hold spectrum is weighted by the difference of two
+       samples one half apart, which removes the testbench's own resonance of the DC loop
+       inductor with the feedback unit.
+     - noise row, and the project row noise_sampled_unit (the unit's sampled noise as the
+       testbench integrates it, at least 40 uV). At tt, 85 C the pin read 72 uV in the sample
+       configuration, which is the amplifier in its reset loop, while the unit's own noise
+       across its plates was 63 uV and does not reach the pin there.
