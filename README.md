@@ -23,26 +23,37 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 
 ## Results
 
-Every figure below comes from the schematic (hand-written transistor netlists with junction
-areas and estimated wire loads). Nothing is drawn or extracted yet. Each was printed by
+Every figure below comes from the schematic: hand-written transistor netlists with junction
+areas and estimated wire loads, since nothing is drawn or extracted yet. Each was printed by
 `signoff sim signoff/lifecapmonitor.toml BENCH --corner CORNER --samples 0` on the commit that
-carries this table, one bench at one corner; the rows at the other corners are still to be run
-and stand in `signoff/pending` or are judged by CI.
+carries this table, one bench at one corner, except the scans at ss and ff, which are
+`make scan CORNER=ss` and `CORNER=ff` (the same bench outside signoff). The noise row is a
+.noise estimate at 85 C at every corner. tt is 1.8 V and 27 C, ss 1.62 V and −40 C, ff 1.98 V
+and 85 C.
 
-| Row | Limit | Figure | Bench, corner | Netlist |
-|---|---|---|---|---|
-| function_typical (worst per-unit ΔCn/<C> error) | ≤ 0.02 % | SCAN_TT | scan, tt | schematic |
-| noise per CDS result, 85 C | ≤ 250 µVrms | 184 µV | noise, tt at 85 C | schematic, .noise estimate |
-| wake-up to the first CDS pair | ≤ 3 µs | 2.63 µs | wakeup, tt | schematic |
-| held-output droop, 20 µs | ≤ 100 µV | 11 µV | droop, ff (1.98 V, 85 C) | schematic |
-| analog power-down current, bias off | ≤ 500 nA | PD_FF | power, ff (1.98 V, 85 C) | schematic |
-| active supply current | ≤ 1.0 mA | 0.370 mA | power, tt | schematic |
-| OTA phase margin, hold | ≥ 60° | 87.4° | ota_stability, tt | schematic |
-| OTA phase margin, reset (β = 1), project row | ≥ 60° | 68.4° | ota_stability, tt | schematic |
-| buffer phase margin, 1 kΩ and 20 pF | ≥ 60° | 80.1° | buffer_stability, tt | schematic |
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| function (worst per-unit ΔCn/<C> error, no mismatch) | ≤ 0.02 % | 0.0018 % | 0.0016 % | 0.0060 % | scan |
+| unit error with transistor and MIM mismatch, 2 samples (the row wants 4 and the extracted array) | ≤ 0.02 % | 0.0035 % | | | scan |
+| noise per CDS result, 85 C | ≤ 250 µVrms | 184 µV | 174 µV | 195 µV | noise |
+| sampled unit noise seen by the noise testbench (project row) | ≥ 40 µV | 63 µV | 58 µV | 68 µV | noise |
+| wake-up to the first CDS pair | ≤ 3 µs | 2.63 µs | 2.63 µs | 2.63 µs | wakeup |
+| held-output droop over 20 µs | ≤ 100 µV | | | 11 µV | droop |
+| analog power-down current, bias off | ≤ 500 nA | | | 8.7 nA | power |
+| vccd power-down current (reported, no limit) | | | | 10.2 nA | power |
+| active supply current, bias counted | ≤ 1.0 mA | 0.370 mA | | | power |
+| OTA phase margin, hold | ≥ 60° | 87.4° | 96.6° | 84.5° | ota_stability |
+| OTA phase margin, reset (β = 1), project row | ≥ 60° | 68.4° | 69.8° | 68.4° | ota_stability |
+| buffer phase margin, 1 kΩ and 20 pF | ≥ 60° | 80.1° | 90.9° | 72.9° | buffer_stability |
 
-Run times on this machine: one field scan takes SCAN_CPU of ngspice CPU time on one thread
-(target 5 minutes), and the last full CI run (`.ci/run`) took CI_TIME.
+The mismatch figure is the worst of two samples from
+`signoff sim signoff/lifecapmonitor.toml scan --corner tt --samples 2`. CI runs the row with its
+four samples at every corner. The extracted array, the readout model, the sequencer's own benches
+and its flow are not built yet and stand in `signoff/pending`.
+
+Run times on this machine: one field scan at tt took 372 s of ngspice CPU time on one thread
+(251 s at ss, 346 s at ff), which is over the 5 minute target, and the last full CI run
+(`.ci/run`) took CI_TIME.
 
 ## Use
 
