@@ -24,36 +24,37 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 ## Results
 
 Every figure below comes from the schematic: hand-written transistor netlists with junction
-areas and estimated wire loads, since nothing is drawn or extracted yet. Each was printed by
-`signoff sim signoff/lifecapmonitor.toml BENCH --corner CORNER --samples 0` on the commit that
-carries this table, one bench at one corner, except the scans at ss and ff, which are
-`make scan CORNER=ss` and `CORNER=ff` (the same bench outside signoff). The noise row is a
-.noise estimate at 85 C at every corner. tt is 1.8 V and 27 C, ss 1.62 V and −40 C, ff 1.98 V
-and 85 C.
+areas and estimated wire loads, since nothing is drawn or extracted yet. All of them are from one
+run, `.ci/run` on a clean clone of commit 99c1b41 (the circuits and benches of this commit), whose
+`signoff run signoff/lifecapmonitor.toml` ended SIGNOFF OPEN with every failing row on the
+pending list. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 85 C). The
+noise rows are .noise estimates at 85 C at each corner.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | Worst | At | Range over the run | Bench |
 |---|---|---|---|---|---|
-| function (worst per-unit ΔCn/<C> error, no mismatch) | ≤ 0.02 % | 0.0018 % | 0.0016 % | 0.0060 % | scan |
-| unit error with transistor and MIM mismatch, 2 samples (the row wants 4 and the extracted array) | ≤ 0.02 % | 0.0035 % | | | scan |
-| noise per CDS result, 85 C | ≤ 250 µVrms | 184 µV | 174 µV | 195 µV | noise |
-| sampled unit noise seen by the noise testbench (project row) | ≥ 40 µV | 63 µV | 58 µV | 68 µV | noise |
-| wake-up to the first CDS pair | ≤ 3 µs | 2.63 µs | 2.63 µs | 2.63 µs | wakeup |
-| held-output droop over 20 µs | ≤ 100 µV | | | 11 µV | droop |
-| analog power-down current, bias off | ≤ 500 nA | | | 8.7 nA | power |
-| vccd power-down current (reported, no limit) | | | | 10.2 nA | power |
-| active supply current, bias counted | ≤ 1.0 mA | 0.370 mA | | | power |
-| OTA phase margin, hold | ≥ 60° | 87.4° | 96.6° | 84.5° | ota_stability |
-| OTA phase margin, reset (β = 1), project row | ≥ 60° | 68.4° | 69.8° | 68.4° | ota_stability |
-| buffer phase margin, 1 kΩ and 20 pF | ≥ 60° | 80.1° | 90.9° | 72.9° | buffer_stability |
+| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0018 % | tt | | scan |
+| function_corners | ≤ 0.02 % | 0.0072 % | ff | 0.0017 to 0.0072 % | scan |
+| unit_error, transistor and MIM mismatch, 4 samples a corner (the row wants the extracted array) | ≤ 0.02 % | 0.0093 % | ff, sample 1 | 0.0023 to 0.0093 % | scan |
+| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0017 % | ss | | scan |
+| noise per CDS result | ≤ 250 µVrms | 195 µV | ff | 174 to 195 µV | noise |
+| noise_sampled_unit, project row | ≥ 40 µV | 58 µV | ss | 58 to 68 µV | noise |
+| wakeup, to the first CDS pair | ≤ 3 µs | 2.63 µs | tt | 2.626 to 2.626 µs | wakeup |
+| droop, held output over 20 µs | ≤ 100 µV | 11 µV | ff | | droop |
+| pd_current, vdda, bench bias off | ≤ 500 nA | 8.7 nA | ff | | power |
+| active_current, bias counted | ≤ 1.0 mA | 0.370 mA | tt | | power |
+| ota_phase_margin, hold | ≥ 60° | 84.5° | ff | 84.5 to 96.6° | ota_stability |
+| ota_reset_phase_margin (β = 1), project row | ≥ 60° | 68.4° | tt | 68.4 to 69.8° | ota_stability |
+| buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 72.9° | ff | 72.9 to 90.9° | buffer_stability |
 
-The mismatch figure is the worst of two samples from
-`signoff sim signoff/lifecapmonitor.toml scan --corner tt --samples 2`. CI runs the row with its
-four samples at every corner. The extracted array, the readout model, the sequencer's own benches
-and its flow are not built yet and stand in `signoff/pending`.
+The power testbench also prints the vccd current in power-down, which carries the tile gating and
+the drivers and has no limit (10.2 nA at ff, from `signoff sim` of the same commit). The readout
+model, the sequencer's own benches and its flow, and the extracted array are not built yet and
+stand in `signoff/pending`.
 
 Run times on this machine: one field scan at tt took 372 s of ngspice CPU time on one thread
-(251 s at ss, 346 s at ff), which is over the 5 minute target, and the last full CI run
-(`.ci/run`) took CI_TIME.
+when run alone (`signoff sim signoff/lifecapmonitor.toml scan --corner tt --samples 0`), which is
+over the 5 minute target. Inside the CI run, with eight scans at a time, each scan took 390 to
+531 s. The whole `.ci/run` took 17 min 39 s on 8 cores.
 
 ## Use
 
