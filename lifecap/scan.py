@@ -119,7 +119,7 @@ def used_kit_cells(text):
 def deck_text(corner, header, netlist, sequencer, top, stop_time, probes=RECORD_PROBES):
     return f"""lifecap field scan at {corner}
 .include {header}
-* reltol 3e-4 moves each vn by under 1 uV against 1e-4 and saves a third of the time
+* reltol 3e-4 moves each vn by up to 5 uV against 1e-4 and saves a third of the time
 .options reltol=3e-4 trtol=10 vntol=1e-6 abstol=1e-12
 .include {netlist}
 .include {top}
@@ -163,6 +163,37 @@ wrdata scan_waves.txt {probes}
 .endc
 .end
 """
+
+
+def write_deck(run_dir, corner, header, netlist, name, stop_time, probes=RECORD_PROBES, print_units=True):
+    """Units set to the scrambled deviations, kit cells added, sequencer linked, deck written."""
+    edited = deviations.edit_units(netlist, deviations.SCRAMBLED_DEVIATIONS_PCT)
+    top = ROOT / "cells" / "lifecap_top.spice"
+    kit = kit_subcircuits(used_kit_cells(edited + top.read_text()), defined_subcircuits(edited))
+    (run_dir / "scan_cells.spice").write_text(edited + "\n" + kit)
+    sequencer = sequencer_view(run_dir)
+    deck = deck_text(corner, header, run_dir / "scan_cells.spice", sequencer, top, stop_time, probes)
+    if not print_units:
+        deck = deck.replace("\n" + UNIT_PRINTS, "")
+    (run_dir / name).write_text(deck)
+
+
+def run_ngspice(run_dir, name):
+    """Runs a deck in its folder; a failed or incomplete run raises ScanError."""
+    log = run_dir / (Path(name).stem + ".log")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    wall = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", name], cwd=run_dir, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    wall = time.monotonic() - wall
+    log.write_text(result.stdout + result.stderr)
+    # d_cosim without its compiled module still exits 0, so the log is searched as well
+    failure = re.search(
+        r"^Error|simulation interrupted|aborted|unable to open input file|mismatched xspice",
+        result.stdout + result.stderr, re.M | re.I)
+    if result.returncode != 0 or failure:
+        raise ScanError(f"ngspice failed (exit {result.returncode}); see {log}")
+    return result, cpu, wall
 
 
 def sample_record(waves_path, vdd):
@@ -241,28 +272,8 @@ def main(argv=None):
     try:
         run_dir, header, netlist, vdd = prepare(args)
 
-        edited = deviations.edit_units(netlist, deviations.SCRAMBLED_DEVIATIONS_PCT)
-        top_text = (ROOT / "cells" / "lifecap_top.spice").read_text()
-        defined = defined_subcircuits(edited)
-        kit = kit_subcircuits(used_kit_cells(edited + top_text), defined)
-        (run_dir / "scan_cells.spice").write_text(edited + "\n" + kit)
-
-        sequencer = sequencer_view(run_dir)
-        deck = deck_text(args.corner, header, run_dir / "scan_cells.spice", sequencer,
-                         ROOT / "cells" / "lifecap_top.spice", STOP_TIME)
-        (run_dir / "scan.sp").write_text(deck)
-
-        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        wall = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", "scan.sp"], cwd=run_dir, capture_output=True, text=True)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-        wall = time.monotonic() - wall
-        (run_dir / "scan.log").write_text(result.stdout + result.stderr)
-        failure = re.search(
-            r"^Error|simulation interrupted|aborted|unable to open input file|mismatched xspice",
-            result.stdout + result.stderr, re.M | re.I)
-        if result.returncode != 0 or failure:
-            raise ScanError(f"ngspice failed (exit {result.returncode}); see {run_dir / 'scan.log'}")
+        write_deck(run_dir, args.corner, header, netlist, "scan.sp", STOP_TIME)
+        result, cpu, wall = run_ngspice(run_dir, "scan.sp")
 
         truth = capacitance.parse_capacitances(result.stdout)
         halves = sample_record(run_dir / "scan_waves.txt", vdd)

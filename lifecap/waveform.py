@@ -5,11 +5,10 @@ to the circuits or the sequencer.
 """
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
-from lifecap import deviations, scan
+from lifecap import scan
 
 PROBES = ["v(pin)", "v(xtop.ota_out)", "v(reset)", "v(sample)", "v(sample_wide)", "v(hold)",
           "v(ref_vref1)", "v(ref_vcm)", "v(sel0)", "v(valid)"]
@@ -23,21 +22,11 @@ STOP_TIME = PAIR_START + 33 * scan.TICK
 def simulate(corner, run_dir):
     run_dir.mkdir(parents=True, exist_ok=True)
     netlist = "\n".join((scan.ROOT / "cells" / f"{cell}.spice").read_text() for cell in scan.LEAF_CELLS)
-    edited = deviations.edit_units(netlist, deviations.SCRAMBLED_DEVIATIONS_PCT)
-    top_text = (scan.ROOT / "cells" / "lifecap_top.spice").read_text()
-    kit = scan.kit_subcircuits(scan.used_kit_cells(edited + top_text), scan.defined_subcircuits(edited))
-    (run_dir / "scan_cells.spice").write_text(edited + "\n" + kit)
     header = run_dir / "header.spice"
     header.write_text(scan.kit_header(corner))
-    sequencer = scan.sequencer_view(run_dir)
-    deck = scan.deck_text(corner, header, run_dir / "scan_cells.spice", sequencer,
-                          scan.ROOT / "cells" / "lifecap_top.spice", STOP_TIME, " ".join(PROBES))
-    deck = deck.replace("\n" + scan.UNIT_PRINTS, "")
-    (run_dir / "waveform.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "waveform.sp"], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "waveform.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise scan.ScanError(f"ngspice failed; see {run_dir / 'waveform.log'}")
+    scan.write_deck(run_dir, corner, header, netlist, "waveform.sp", STOP_TIME, " ".join(PROBES),
+                    print_units=False)
+    scan.run_ngspice(run_dir, "waveform.sp")
     columns = list(zip(*[[float(field) for field in line.split()]
                          for line in (run_dir / "scan_waves.txt").read_text().splitlines() if line.strip()]))
     time_axis = columns[0]

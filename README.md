@@ -47,7 +47,8 @@ noise rows are .noise estimates at 85 C at each corner.
 | buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 72.9° | ff | 72.9 to 90.9° | buffer_stability |
 
 The power testbench also prints the vccd current in power-down, which carries the tile gating and
-the drivers and has no limit (10.2 nA at ff, from `signoff sim` of the same commit). The readout
+the drivers and has no limit (10.2 nA at ff, from `signoff sim signoff/lifecapmonitor.toml power --corner ff` on the same
+circuits and testbench). The readout
 model, the sequencer's own benches and its flow, and the extracted array are not built yet and
 stand in `signoff/pending`.
 
