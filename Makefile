@@ -1,8 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/lifecapmonitor.toml
 CORNER ?= tt
+JOBS ?= $(shell nproc)
+CROSSINGS := ss_1v98_cold,ff_1v62_hot,ss_1v62_hot,ss_rc_low_1v62_cold,ff_rc_high_1v98_hot
+CROSSING_BENCHES := ota_stability buffer_stability noise droop power wakeup
+MISMATCH_SAMPLES := 16
 
-.PHONY: all rtl tools test test-python test-sequencer scan plots signoff clean
+.PHONY: all rtl tools test test-python test-sequencer scan plots signoff crossings mismatch clean
 
 all: rtl
 
@@ -37,6 +41,26 @@ scan: tools rtl
 plots: tools rtl
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m lifecap.waveform --corner tt
+
+# each block's shortest testbench at the crossings of the ranges, outside CI; a missed row is
+# recorded in doc/crossings.rst and fails the target
+crossings: all
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings/monitor.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$bench || status=1; \
+	done; \
+	signoff sim benches/crossings/array.toml array_charge --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/crossings/array_charge || status=1; \
+	$(PYTHON) benches/record_report.py crossings $(CROSSING_BENCHES) array_charge || status=1; \
+	exit $$status
+
+# fixed-seed mismatch samples of the field scan at tt, outside CI
+mismatch: all
+	@status=0; \
+	signoff sim $(CONFIG) scan --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch || status=1; \
+	$(PYTHON) benches/record_report.py mismatch --samples $(MISMATCH_SAMPLES) || status=1; \
+	exit $$status
 
 signoff: all
 	signoff run $(CONFIG)
