@@ -1,0 +1,502 @@
+import os
+import sys
+
+import klayout.db as db
+
+PITCH = 26.0
+COLUMNS = 5
+ROWS = 8
+FEEDBACK_SITE = (2, 4)
+INNER_DUMMY_SITE = (2, 3)
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44),
+}
+LABELS = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
+
+# mim and channel, tile coordinates
+CAP_LOW = 0.5
+CAP_HIGH = 22.71
+ISLAND_LOW = 24.1
+ISLAND_HIGH = 25.1
+
+# rows of the tile
+CELL_ROW = 0.8
+PFET_BOTTOM = 4.6
+NFET_TOP = 11.4
+NWELL_TOP = 9.8
+PFET_BAR = 4.28
+NFET_BAR = 11.675
+STRIP_VIA = 9.3
+JOG_LOW = 9.8
+JOG_HIGH = 10.1
+TAP_ROW = 12.6
+TRACKS = ["vcm", "refline", "hold", "reset_b", "sample", "sample_wide",
+          "sel_a", "sel_b", "sel_c", "reset", "ref_vref1", "ref_vcm", "vref1"]
+TRACK_Y = {name: 13.4 + 0.65 * index for index, name in enumerate(TRACKS)}
+TOP_NODE_Y = 24.6
+BOTTOM_NODE_Y = 23.15
+
+# left straps, outside the sites
+STRAPS = ["vss", "vccd", "vcm", "refline", "hold", "reset_b", "sample", "sample_wide"]
+STRAP_X = {name: -1.2 - 0.9 * index for index, name in enumerate(STRAPS)}
+TRACK_END = -9.0
+
+SUM_STRIP = (2.8, 4.4)
+OUT_STRIP = (23.8, 25.4)
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.text_index = {name: layout.layer(number, 5) for name, number in LABELS.items()}
+        self.pin_index = {name: layout.layer(number, 16) for name, number in LABELS.items()}
+        self.dx = 0.0
+        self.dy = 0.0
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        shape = db.DBox(snap(x0 + self.dx), snap(y0 + self.dy), snap(x1 + self.dx), snap(y1 + self.dy))
+        self.cell.shapes(self.index[layer]).insert(shape)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y, port=False):
+        point = db.DTrans(snap(x + self.dx), snap(y + self.dy))
+        self.cell.shapes(self.text_index[layer]).insert(db.DText(text, point))
+        if port:
+            self.cell.shapes(self.pin_index[layer]).insert(db.DText(text, point))
+            self.box_pin(layer, x, y)
+
+    def box_pin(self, layer, x, y):
+        shape = db.DBox(snap(x + self.dx - 0.05), snap(y + self.dy - 0.05), snap(x + self.dx + 0.05), snap(y + self.dy + 0.05))
+        self.cell.shapes(self.pin_index[layer]).insert(shape)
+
+    def place(self, master, x, y, mirror=False):
+        trans = db.DCplxTrans(1.0, 0.0, mirror, snap(x + self.dx), snap(y + self.dy))
+        self.cell.insert(db.DCellInstArray(master.cell_index(), trans))
+
+    # contacts and vias
+    def mcon(self, x, y):
+        self.square("mcon", x, y, 0.17)
+        self.square("met1", x, y, 0.32)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.square("met1", x, y, 0.32)
+        self.square("met2", x, y, 0.32)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.square("met2", x, y, 0.37)
+        self.square("met3", x, y, 0.37)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.square("met3", x, y, 0.38)
+        self.square("met4", x, y, 0.38)
+
+    def via4(self, x, y):
+        self.square("via4", x, y, 0.8)
+        self.square("met4", x, y, 1.2)
+        self.square("met5", x, y, 1.6)
+
+    def vline(self, layer, x, y0, y1, width=0.14):
+        y0, y1 = sorted((y0, y1))
+        self.box(layer, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
+
+    def hline(self, layer, y, x0, x1, width=0.14):
+        x0, x1 = sorted((x0, x1))
+        self.box(layer, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+
+
+def contact_column(pitch, count, low, high, size=0.17):
+    span = pitch * (count - 1) + size
+    start = low + (high - low - span) / 2 + size / 2
+    return [start + pitch * index for index in range(count)]
+
+
+def mos(draw, cx, width, length, kind):
+    """One transistor with vertical gate; returns the x of its left and right strips."""
+    half = length / 2
+    if kind == "n":
+        y0, y1 = NFET_TOP - width, NFET_TOP
+    else:
+        y0, y1 = PFET_BOTTOM, PFET_BOTTOM + width
+    draw.box("diff", cx - half - 0.29, y0, cx + half + 0.29, y1)
+    draw.box("nsdm" if kind == "n" else "psdm", cx - half - 0.415, y0 - 0.125, cx + half + 0.415, y1 + 0.125)
+    draw.box("lvtn", cx - half - 0.47, y0 - 0.18, cx + half + 0.47, y1 + 0.18)
+
+    # gate with its pad on the far side of the row
+    pad = max(0.33, length)
+    if kind == "n":
+        draw.box("poly", cx - half, y0 - 0.13, cx + half, y1 + 0.11)
+        pad_y = y1 + 0.275
+    else:
+        # p+ diffusion wants 0.235 to a poly contact, so this pad sits lower
+        draw.box("poly", cx - half, y0 - 0.155, cx + half, y1 + 0.13)
+        pad_y = y0 - 0.32
+    draw.box("poly", cx - pad / 2, pad_y - 0.165, cx + pad / 2, pad_y + 0.165)
+    draw.square("licon", cx, pad_y, 0.17)
+    draw.square("npc", cx, pad_y, 0.37)
+    draw.box("li", cx - 0.17, pad_y - 0.085, cx + 0.17, pad_y + 0.085)
+    draw.square("mcon", cx, pad_y, 0.17)
+
+    # source and drain columns
+    offset = half + 0.145
+    count = int((width - 0.12 + 0.17) / 0.34 + 1e-6)
+    licons = contact_column(0.34, count, y0, y1)
+    li_low, li_high = licons[0] - 0.085 - 0.09, licons[-1] + 0.085 + 0.09
+    mcount = max(1, int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1)
+    mcons = contact_column(0.36, mcount, li_low, li_high)
+    for x in (cx - offset, cx + offset):
+        for y in licons:
+            draw.square("licon", x, y, 0.17)
+        draw.box("li", x - 0.085, li_low, x + 0.085, li_high)
+        for y in mcons:
+            draw.square("mcon", x, y, 0.17)
+        draw.box("met1", x - 0.145, mcons[0] - 0.145, x + 0.145, mcons[-1] + 0.145)
+    return cx - offset, cx + offset, mcons[0] - 0.145, mcons[-1] + 0.145
+
+
+def gate_pair(draw, cx, nfet_width, pfet_width, pfet_length=0.35):
+    """Transmission gate: nfet above pfet, joined source and drain strips at the pfet's x."""
+    n_left, n_right, n_low, _ = mos(draw, cx, nfet_width, 0.15, "n")
+    p_left, p_right, _, p_high = mos(draw, cx, pfet_width, pfet_length, "p")
+    for n_x, p_x in ((n_left, p_left), (n_right, p_right)):
+        draw.box("met1", p_x - 0.145, p_high - 0.1, p_x + 0.145, JOG_HIGH)
+        draw.box("met1", n_x - 0.145, JOG_LOW, n_x + 0.145, n_low + 0.1)
+    return p_left, p_right
+
+
+def gate_bar(draw, y, x0, x1):
+    draw.box("met1", x0 - 0.16, y - 0.115, x1 + 0.16, y + 0.115)
+
+
+def stub(draw, x, y0, y1, upper=True):
+    draw.vline("met2", x, y0, y1)
+    draw.via1(x, y0)
+    if upper:
+        draw.via1(x, y1)
+
+
+# kit cell pins, cell coordinates
+PIN = {
+    ("nand2_1", "A"): (1.11, 1.2), ("nand2_1", "B"): (0.26, 1.19), ("nand2_1", "Y"): (0.70, 1.9),
+    ("inv_1", "A"): (0.485, 1.195), ("inv_1", "Y"): (0.885, 0.57),
+    ("inv_2", "A"): (0.27, 1.2), ("inv_2", "Y"): (0.69, 1.9),
+}
+
+
+def pin(draw, kind, name, x):
+    px, py = PIN[(kind, name)]
+    draw.mcon(x + px, CELL_ROW + py)
+    return x + px, CELL_ROW + py
+
+
+def hop(draw, start, end):
+    """Met1 link from an output pad to the next cell's input pad, over the top of the row."""
+    (x0, y0), (x1, y1) = start, end
+    draw.box("met1", x0 - 0.1, y0 - 0.1, x1 + 0.1, y0 + 0.1)
+    draw.box("met1", x1 - 0.1, y1, x1 + 0.1, y0 + 0.1)
+
+
+def row_wells(draw, x0, x1):
+    draw.box("nwell", x0, CELL_ROW + 1.305, x1, NWELL_TOP)
+    # substrate tap under the vss track
+    draw.box("tap", x0 + 0.2, TAP_ROW - 0.27, x1 - 0.2, TAP_ROW + 0.27)
+    draw.box("psdm", x0 + 0.075, TAP_ROW - 0.395, x1 - 0.075, TAP_ROW + 0.395)
+    draw.box("li", x0 + 0.2, TAP_ROW - 0.165, x1 - 0.2, TAP_ROW + 0.165)
+    x = x0 + 0.5
+    while x < x1 - 0.5:
+        draw.square("licon", x, TAP_ROW, 0.17)
+        draw.square("mcon", x, TAP_ROW, 0.17)
+        x += 0.5
+
+
+def tile_rails(draw):
+    """Rails and tracks that run through every site of a row."""
+    draw.hline("met1", CELL_ROW, 0.0, PITCH, 0.48)
+    draw.hline("met1", CELL_ROW + 2.72, 0.0, PITCH, 0.48)
+    draw.hline("met1", TAP_ROW, 0.0, PITCH, 0.5)
+    for name in TRACKS[:6]:
+        draw.hline("met1", TRACK_Y[name], 0.0, PITCH, 0.3)
+
+
+def plates(draw, top_tab=True, bottom_tab=True, sum_stack=True):
+    draw.box("capm", CAP_LOW, CAP_LOW, CAP_HIGH, CAP_HIGH)
+    draw.box("met3", CAP_LOW - 0.14, CAP_LOW - 0.14, CAP_HIGH + 0.14, CAP_HIGH + 0.14)
+    draw.box("met4", CAP_LOW, CAP_LOW, CAP_HIGH, CAP_HIGH)
+    # top plate contact, a via3 field in the middle of the mim
+    for i in range(20):
+        for j in range(20):
+            draw.square("via3", 7.8 + 0.4 * i, 7.8 + 0.4 * j, 0.2)
+
+    # sum drop under the summing strip, in the top channel
+    middle = (ISLAND_LOW + ISLAND_HIGH) / 2
+    if sum_stack:
+        draw.box("met4", SUM_STRIP[0], 23.2, SUM_STRIP[1], ISLAND_HIGH)
+        draw.square("via4", 3.6, 23.9, 0.8)
+        draw.box("met3", 3.0, ISLAND_LOW, 4.3, ISLAND_HIGH)
+        draw.square("via3", 4.0, middle, 0.2)
+
+    # top plate tab to its own island
+    if top_tab:
+        draw.box("met4", 6.0, CAP_HIGH - 1.0, 7.2, ISLAND_HIGH)
+        draw.box("met3", 6.0, ISLAND_LOW, 7.2, ISLAND_HIGH)
+        draw.square("via3", 6.3, middle, 0.2)
+        draw.via2(6.9, TOP_NODE_Y)
+        draw.hline("met2", TOP_NODE_Y, 4.22, 9.08)
+
+    # bottom plate tab, via2 kept off the capm
+    if bottom_tab:
+        draw.box("met3", 16.5, CAP_HIGH, 17.5, 23.5)
+        draw.via2(17.0, BOTTOM_NODE_Y)
+        draw.hline("met2", BOTTOM_NODE_Y, 14.58, 20.08)
+
+
+def met5_strips(draw):
+    draw.box("met5", SUM_STRIP[0], 0.0, SUM_STRIP[1], PITCH)
+    draw.box("met5", OUT_STRIP[0], 0.0, OUT_STRIP[1], PITCH)
+
+
+def dummy_tile(draw):
+    tile_rails(draw)
+    plates(draw)
+    met5_strips(draw)
+    # both plates to vss through the same drops as a unit's
+    for x in (4.22, 9.08):
+        stub(draw, x, TAP_ROW, TOP_NODE_Y, upper=False)
+    for x in (14.58, 20.08):
+        stub(draw, x, TAP_ROW, BOTTOM_NODE_Y, upper=False)
+
+
+def unit_tile(draw, cells, unit, sel_track):
+    tile_rails(draw)
+    plates(draw)
+    met5_strips(draw)
+    draw.via2(3.58, TOP_NODE_Y)
+    row_wells(draw, 0.3, 21.4)
+
+    groups = [("hold", "hold"), ("top", "reset_b"), ("ref", "sample"), ("bot", "sample_wide")]
+    nfet_widths = {"hold": 0.42, "top": 1.0, "ref": 1.0, "bot": 1.0}
+    strips = {}
+    for index, (name, phase) in enumerate(groups):
+        x = 0.7 + 5.5 * index
+        draw.place(cells["nand2_1"], x, CELL_ROW)
+        draw.place(cells["inv_1"], x + 1.38, CELL_ROW)
+        draw.place(cells["tapvpwrvgnd_1"], x + 2.76, CELL_ROW)
+
+        b_pin = pin(draw, "nand2_1", "B", x)
+        a_pin = pin(draw, "nand2_1", "A", x)
+        nand_out = pin(draw, "nand2_1", "Y", x)
+        inv_in = pin(draw, "inv_1", "A", x + 1.38)
+        inv_out = pin(draw, "inv_1", "Y", x + 1.38)
+        hop(draw, nand_out, inv_in)
+        stub(draw, b_pin[0], b_pin[1], TRACK_Y[phase])
+        stub(draw, a_pin[0], a_pin[1], TRACK_Y[sel_track])
+
+        cx = x + 3.2
+        strips[name] = gate_pair(draw, cx, nfet_widths[name], 5.0)
+        # the nand drives the pfet for hold and ref, the nfet for top and bot
+        if name in ("hold", "ref"):
+            p_source, n_source = nand_out, inv_out
+        else:
+            p_source, n_source = inv_out, nand_out
+        stub(draw, p_source[0], p_source[1], PFET_BAR)
+        gate_bar(draw, PFET_BAR, p_source[0], cx)
+        stub(draw, n_source[0], n_source[1], NFET_BAR)
+        gate_bar(draw, NFET_BAR, n_source[0], cx)
+
+    # source and drain strips to their nets
+    stub(draw, strips["hold"][0], STRIP_VIA, TOP_NODE_Y, upper=False)
+    stub(draw, strips["hold"][1], STRIP_VIA, TOP_NODE_Y, upper=False)
+    stub(draw, strips["top"][0], STRIP_VIA, TOP_NODE_Y, upper=False)
+    stub(draw, strips["top"][1], STRIP_VIA, TRACK_Y["vcm"])
+    stub(draw, strips["ref"][0], STRIP_VIA, BOTTOM_NODE_Y, upper=False)
+    stub(draw, strips["ref"][1], STRIP_VIA, TRACK_Y["refline"])
+    stub(draw, strips["bot"][0], STRIP_VIA, BOTTOM_NODE_Y, upper=False)
+    stub(draw, strips["bot"][1], STRIP_VIA, TRACK_Y["vcm"])
+
+    draw.label("met4", f"top{unit}", 11.6, 11.6)
+    draw.label("met3", f"bottom{unit}", 17.0, 23.3)
+
+
+def feedback_tile(draw, cells):
+    tile_rails(draw)
+    plates(draw, top_tab=False, bottom_tab=False)
+    met5_strips(draw)
+    draw.via2(3.58, TOP_NODE_Y)
+    row_wells(draw, 0.3, 20.8)
+
+    # top plate straight up to the summing strip
+    for y in (6.0, 11.0, 16.0):
+        draw.square("via4", 3.6, y, 0.8)
+
+    # bottom plate to the output strip in the corner of the channels
+    draw.box("met3", 22.0, CAP_HIGH, 24.6, 23.6)
+    draw.square("via3", 24.1, 23.2, 0.2)
+    draw.box("met4", OUT_STRIP[0], 22.9, OUT_STRIP[1], 24.2)
+    draw.square("via4", 24.6, 23.55, 0.8)
+    draw.via2(22.3, BOTTOM_NODE_Y)
+    draw.hline("met2", BOTTOM_NODE_Y, 5.62, 22.3)
+
+    # feedback reset
+    x = 0.7
+    draw.place(cells["inv_2"], x, CELL_ROW)
+    draw.place(cells["inv_1"], x + 1.38, CELL_ROW)
+    draw.place(cells["tapvpwrvgnd_1"], x + 2.76, CELL_ROW)
+    reset_in = pin(draw, "inv_2", "A", x)
+    reset_b = pin(draw, "inv_2", "Y", x)
+    buffer_in = pin(draw, "inv_1", "A", x + 1.38)
+    reset_on = pin(draw, "inv_1", "Y", x + 1.38)
+    hop(draw, reset_b, buffer_in)
+    stub(draw, reset_in[0], reset_in[1], TRACK_Y["reset"])
+
+    sum_left, middle_one = gate_pair(draw, 3.9, 0.42, 5.0)
+    middle_two, out_right = gate_pair(draw, 5.3, 1.0, 5.0)
+    middle_three, rest_vcm = gate_pair(draw, 7.2, 0.42, 1.0)
+
+    # reset_b: pfets of both series switches, the rest nfet, and the track of every tile
+    stub(draw, reset_b[0], reset_b[1], TRACK_Y["reset_b"])
+    draw.via1(reset_b[0], PFET_BAR)
+    gate_bar(draw, PFET_BAR, reset_b[0], 5.3)
+    stub(draw, 8.3, NFET_BAR, TRACK_Y["reset_b"])
+    gate_bar(draw, NFET_BAR, 7.2, 8.3)
+
+    # reset_on: jogs right on met2 under the row top to reach between the switches
+    on_x = 6.25
+    draw.hline("met2", reset_on[1], reset_on[0], on_x)
+    draw.via1(reset_on[0], reset_on[1])
+    draw.vline("met2", on_x, reset_on[1] - 0.07, NFET_BAR)
+    draw.via1(on_x, PFET_BAR)
+    draw.via1(on_x, NFET_BAR)
+    gate_bar(draw, PFET_BAR, on_x, 7.2)
+    gate_bar(draw, NFET_BAR, 3.9, on_x)
+
+    # middle node on li under the output strip
+    draw.box("li", middle_one - 0.085, (JOG_LOW + JOG_HIGH) / 2 - 0.085, middle_three + 0.085, (JOG_LOW + JOG_HIGH) / 2 + 0.085)
+    for x in (middle_one, middle_two, middle_three):
+        draw.square("mcon", x, (JOG_LOW + JOG_HIGH) / 2, 0.17)
+    draw.box("met1", middle_one - 0.145, JOG_LOW, middle_two + 0.145, JOG_HIGH)
+    draw.label("met1", "middle", middle_one, 7.0)
+
+    stub(draw, sum_left, STRIP_VIA, TOP_NODE_Y, upper=False)
+    stub(draw, out_right, STRIP_VIA, BOTTOM_NODE_Y, upper=False)
+    stub(draw, rest_vcm, STRIP_VIA, TRACK_Y["vcm"])
+
+    # reference line select, each side split in two parallel gates
+    for x, track, level in ((9.5, "ref_vref1", "vref1"), (15.0, "ref_vcm", "vcm")):
+        draw.place(cells["inv_2"], x, CELL_ROW)
+        draw.place(cells["tapvpwrvgnd_1"], x + 1.38, CELL_ROW)
+        select_in = pin(draw, "inv_2", "A", x)
+        select_b = pin(draw, "inv_2", "Y", x)
+        stub(draw, select_in[0], select_in[1], TRACK_Y[track])
+        first, second = x + 2.5, x + 3.9
+        for cx in (first, second):
+            refline, level_strip = gate_pair(draw, cx, 1.0, 5.0)
+            stub(draw, refline, STRIP_VIA, TRACK_Y["refline"])
+            stub(draw, level_strip, STRIP_VIA, TRACK_Y[level])
+        stub(draw, select_b[0], select_b[1], PFET_BAR)
+        gate_bar(draw, PFET_BAR, select_b[0], second)
+        stub(draw, (first + second) / 2, NFET_BAR, TRACK_Y[track])
+        gate_bar(draw, NFET_BAR, first, second)
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    library = db.Layout()
+    library.read(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
+    top = layout.create_cell("lifecap_array")
+    cells = {}
+    for name in ("nand2_1", "inv_1", "inv_2", "tapvpwrvgnd_1"):
+        source = library.cell(f"sky130_fd_sc_hd__{name}")
+        target = layout.create_cell(source.name)
+        target.copy_tree(source)
+        cells[name] = target
+
+    draw = Drawing(layout, top)
+    core = [(column, row) for row in range(1, ROWS - 1) for column in range(1, COLUMNS - 1)]
+    units = [site for site in core if site not in (FEEDBACK_SITE, INNER_DUMMY_SITE)]
+    unit_of = {site: index for index, site in enumerate(units)}
+    sel_tracks = {1: "sel_a", 2: "sel_b", 3: "sel_c"}
+
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            draw.dx, draw.dy = column * PITCH, row * PITCH
+            site = (column, row)
+            if site == FEEDBACK_SITE:
+                feedback_tile(draw, cells)
+            elif site in unit_of:
+                unit_tile(draw, cells, unit_of[site], sel_tracks[column])
+            else:
+                dummy_tile(draw)
+
+    draw.dx = draw.dy = 0.0
+    height = ROWS * PITCH
+    width = COLUMNS * PITCH
+
+    # straps joining the rows at the left edge
+    vss_rows = [CELL_ROW, TAP_ROW]
+    for name, x in STRAP_X.items():
+        draw.vline("met2", x, CELL_ROW - 0.3, (ROWS - 1) * PITCH + TRACK_Y["sample_wide"] + 0.3, 0.4)
+        for row in range(ROWS):
+            levels = {"vss": vss_rows, "vccd": [CELL_ROW + 2.72]}.get(name, [TRACK_Y.get(name, 0.0)])
+            for level in levels:
+                draw.via1(x, row * PITCH + level)
+        draw.label("met2", name, x, CELL_ROW, port=name not in ("refline", "reset_b"))
+    for row in range(ROWS):
+        y = row * PITCH
+        draw.hline("met1", y + CELL_ROW, TRACK_END, 0.0, 0.48)
+        draw.hline("met1", y + CELL_ROW + 2.72, TRACK_END, 0.0, 0.48)
+        draw.hline("met1", y + TAP_ROW, TRACK_END, 0.0, 0.5)
+        for name in TRACKS[:6]:
+            draw.hline("met1", y + TRACK_Y[name], TRACK_END, 0.0, 0.3)
+
+    # select lines from the left edge to each unit
+    for (column, row), unit in unit_of.items():
+        y = row * PITCH + TRACK_Y[sel_tracks[column]]
+        draw.hline("met1", y, TRACK_END - 1.0, column * PITCH + 19.0, 0.3)
+        draw.label("met1", f"sel{unit}", TRACK_END - 0.8, y, port=True)
+
+    # feedback row inputs
+    column, row = FEEDBACK_SITE
+    for name in ("reset", "ref_vref1", "ref_vcm", "vref1"):
+        y = row * PITCH + TRACK_Y[name]
+        draw.hline("met1", y, TRACK_END - 1.0, column * PITCH + 21.5, 0.3)
+        draw.label("met1", name, TRACK_END - 0.8, y, port=True)
+
+    # summing bar along the top, output bar along the bottom
+    draw.box("met5", SUM_STRIP[0], height, (COLUMNS - 1) * PITCH + SUM_STRIP[1], height + 1.6)
+    draw.box("met5", OUT_STRIP[0], -1.6, (COLUMNS - 1) * PITCH + OUT_STRIP[1], 0.0)
+    draw.label("met5", "sum", SUM_STRIP[0] + 0.8, height + 0.8, port=True)
+    draw.label("met5", "out", OUT_STRIP[0] + 0.8, -0.8, port=True)
+
+    # implants closer than their spacing rule are merged
+    for name in ("nsdm", "psdm", "lvtn"):
+        index = draw.index[name]
+        region = db.Region(top.shapes(index)).merged()
+        top.shapes(index).clear()
+        top.shapes(index).insert(region.sized(190).sized(-190))
+
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+    print(f"wrote {path}: {width:.0f} x {height:.0f} um sites, {len(units)} units")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lifecap_array.gds")
