@@ -1,10 +1,11 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/lifecapmonitor.toml
 CORNER ?= tt
 
-.PHONY: all rtl tools test test-python test-sequencer scan plots signoff clean
+.PHONY: all rtl layout layout-tools layout-plot tools test test-python test-sequencer scan plots signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/lifecap_sequencer.vvp build/rtl/lifecap_sequencer_tb.vvp
 
@@ -15,6 +16,15 @@ build/rtl/lifecap_sequencer.vvp: benches/cosim/lifecap_sequencer_cosim.sv rtl/li
 build/rtl/lifecap_sequencer_tb.vvp: rtl/lifecap_sequencer.sv tests/sequencer/lifecap_sequencer_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+layout: build/gds/lifecap_array.gds
+
+# the klayout module comes with the machine's $$PYTHON_EXE, or from pip on first use
+layout-tools:
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout
+
+build/gds/lifecap_array.gds: layout/lifecap_array.py | layout-tools
+	$(LAYOUT_PYTHON) layout/lifecap_array.py $@
 
 # pytest is not part of the machine image, so it is installed on first use
 tools:

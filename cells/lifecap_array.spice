@@ -25,10 +25,6 @@ xbot_nand sel sample_wide vss vss vccd vccd bot_on sky130_fd_sc_hd__nand2_1
 xbot_inv bot_on vss vss vccd vccd bot_b sky130_fd_sc_hd__inv_1
 xbot_n bottom bot_on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; helps the pmos at tt and ff
 xbot_p bottom bot_b vcm vccd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; ron 5 kohm at 0.9 V ss
-
-* estimated wiring
-ctop_wire top vss 4f
-cbottom_wire bottom vss 20f
 .ends lifecap_tile
 
 .subckt lifecap_array vccd vss vcm vref1 sum out sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
@@ -115,14 +111,4 @@ xdummy19 vss vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdummy20 vss vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdummy21 vss vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdummy22 vss vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* estimated wiring
-csum_wire sum vss 40f
-cout_wire out vss 20f
-crefline_wire refline vss 30f
-cmiddle_wire middle vss 2f
-chold_wire hold vss 40f
-csample_wire sample vss 40f
-cwide_wire sample_wide vss 40f
-creset_wire reset_b vss 40f
 .ends lifecap_array

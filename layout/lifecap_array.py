@@ -239,11 +239,9 @@ def tile_rails(draw):
 def plates(draw, top_tab=True, bottom_tab=True, sum_stack=True):
     draw.box("capm", CAP_LOW, CAP_LOW, CAP_HIGH, CAP_HIGH)
     draw.box("met3", CAP_LOW - 0.14, CAP_LOW - 0.14, CAP_HIGH + 0.14, CAP_HIGH + 0.14)
-    draw.box("met4", CAP_LOW, CAP_LOW, CAP_HIGH, CAP_HIGH)
-    # top plate contact, a via3 field in the middle of the mim
-    for i in range(20):
-        for j in range(20):
-            draw.square("via3", 7.8 + 0.4 * i, 7.8 + 0.4 * j, 0.2)
+    # Magic counts met4 over met3 across the capm as wiring capacitance in parallel with the mim,
+    # about 45 fF for a full plate, which would dilute every unit's deviation by 4 %. The top
+    # plate is therefore reached through a small met4 patch at the edge of the capm.
 
     # sum drop under the summing strip, in the top channel
     middle = (ISLAND_LOW + ISLAND_HIGH) / 2
@@ -255,7 +253,10 @@ def plates(draw, top_tab=True, bottom_tab=True, sum_stack=True):
 
     # top plate tab to its own island
     if top_tab:
-        draw.box("met4", 6.0, CAP_HIGH - 1.0, 7.2, ISLAND_HIGH)
+        draw.box("met4", 6.0, 19.6, 7.2, ISLAND_HIGH)
+        for x in (6.35, 6.75):
+            for j in range(7):
+                draw.square("via3", x, 19.9 + 0.4 * j, 0.2)
         draw.box("met3", 6.0, ISLAND_LOW, 7.2, ISLAND_HIGH)
         draw.square("via3", 6.3, middle, 0.2)
         draw.via2(6.9, TOP_NODE_Y)
@@ -307,7 +308,10 @@ def unit_tile(draw, cells, unit, sel_track):
         inv_out = pin(draw, "inv_1", "Y", x + 1.38)
         hop(draw, nand_out, inv_in)
         stub(draw, b_pin[0], b_pin[1], TRACK_Y[phase])
-        stub(draw, a_pin[0], a_pin[1], TRACK_Y[sel_track])
+        # every select riser is drawn to the last select line, whichever it lands on, so that
+        # the top and bottom drops beside it see the same metal in every column
+        stub(draw, a_pin[0], a_pin[1], TRACK_Y["sel_c"], upper=False)
+        draw.via1(a_pin[0], TRACK_Y[sel_track])
 
         cx = x + 3.2
         strips[name] = gate_pair(draw, cx, nfet_widths[name], 5.0)
@@ -331,7 +335,7 @@ def unit_tile(draw, cells, unit, sel_track):
     stub(draw, strips["bot"][0], STRIP_VIA, BOTTOM_NODE_Y, upper=False)
     stub(draw, strips["bot"][1], STRIP_VIA, TRACK_Y["vcm"])
 
-    draw.label("met4", f"top{unit}", 11.6, 11.6)
+    draw.label("met4", f"top{unit}", 6.6, 21.0)
     draw.label("met3", f"bottom{unit}", 17.0, 23.3)
 
 
@@ -343,8 +347,12 @@ def feedback_tile(draw, cells):
     row_wells(draw, 0.3, 20.8)
 
     # top plate straight up to the summing strip
+    draw.box("met4", SUM_STRIP[0], 5.0, SUM_STRIP[1], 17.0)
     for y in (6.0, 11.0, 16.0):
         draw.square("via4", 3.6, y, 0.8)
+    for x in (3.2, 3.6, 4.0):
+        for j in range(10):
+            draw.square("via3", x, 7.3 + 0.4 * j, 0.2)
 
     # bottom plate to the output strip in the corner of the channels
     draw.box("met3", 22.0, CAP_HIGH, 24.6, 23.6)
@@ -453,7 +461,7 @@ def build(path):
     # straps joining the rows at the left edge
     vss_rows = [CELL_ROW, TAP_ROW]
     for name, x in STRAP_X.items():
-        draw.vline("met2", x, CELL_ROW - 0.3, (ROWS - 1) * PITCH + TRACK_Y["sample_wide"] + 0.3, 0.4)
+        draw.vline("met2", x, CELL_ROW - 0.3, (ROWS - 1) * PITCH + TRACK_Y["sel_c"] + 0.3, 0.4)
         for row in range(ROWS):
             levels = {"vss": vss_rows, "vccd": [CELL_ROW + 2.72]}.get(name, [TRACK_Y.get(name, 0.0)])
             for level in levels:
@@ -467,11 +475,16 @@ def build(path):
         for name in TRACKS[:6]:
             draw.hline("met1", y + TRACK_Y[name], TRACK_END, 0.0, 0.3)
 
-    # select lines from the left edge to each unit
-    for (column, row), unit in unit_of.items():
-        y = row * PITCH + TRACK_Y[sel_tracks[column]]
-        draw.hline("met1", y, TRACK_END - 1.0, column * PITCH + 19.0, 0.3)
-        draw.label("met1", f"sel{unit}", TRACK_END - 0.8, y, port=True)
+    # select lines run the whole row so that every unit sees the same three; a line with no
+    # unit in its row is tied to vss at the strap
+    for row in range(1, ROWS - 1):
+        for column, track in sel_tracks.items():
+            y = row * PITCH + TRACK_Y[track]
+            draw.hline("met1", y, TRACK_END - 1.0, width, 0.3)
+            if (column, row) in unit_of:
+                draw.label("met1", f"sel{unit_of[(column, row)]}", TRACK_END - 0.8, y, port=True)
+            else:
+                draw.via1(STRAP_X["vss"], y)
 
     # feedback row inputs
     column, row = FEEDBACK_SITE
@@ -481,10 +494,14 @@ def build(path):
         draw.label("met1", name, TRACK_END - 0.8, y, port=True)
 
     # summing bar along the top, output bar along the bottom
-    draw.box("met5", SUM_STRIP[0], height, (COLUMNS - 1) * PITCH + SUM_STRIP[1], height + 1.6)
-    draw.box("met5", OUT_STRIP[0], -1.6, (COLUMNS - 1) * PITCH + OUT_STRIP[1], 0.0)
-    draw.label("met5", "sum", SUM_STRIP[0] + 0.8, height + 0.8, port=True)
-    draw.label("met5", "out", OUT_STRIP[0] + 0.8, -0.8, port=True)
+    for column in range(COLUMNS):
+        x = column * PITCH
+        draw.box("met5", x + SUM_STRIP[0], height, x + SUM_STRIP[1], height + 2.0)
+        draw.box("met5", x + OUT_STRIP[0], -2.0, x + OUT_STRIP[1], 0.0)
+    draw.box("met5", SUM_STRIP[0], height + 2.0, (COLUMNS - 1) * PITCH + SUM_STRIP[1], height + 3.6)
+    draw.box("met5", OUT_STRIP[0], -3.6, (COLUMNS - 1) * PITCH + OUT_STRIP[1], -2.0)
+    draw.label("met5", "sum", SUM_STRIP[0] + 0.8, height + 2.8, port=True)
+    draw.label("met5", "out", OUT_STRIP[0] + 0.8, -2.8, port=True)
 
     # implants closer than their spacing rule are merged
     for name in ("nsdm", "psdm", "lvtn"):
