@@ -27,18 +27,21 @@ ISLAND_HIGH = 25.1
 
 # rows of the tile
 CELL_ROW = 0.8
-PFET_BOTTOM = 4.6
-NFET_TOP = 11.4
-NWELL_TOP = 9.8
-PFET_BAR = 4.28
-NFET_BAR = 11.675
-STRIP_VIA = 9.3
-JOG_LOW = 9.8
-JOG_HIGH = 10.1
-TAP_ROW = 12.6
+TAP_ROW = 13.0
+NFET_BAR = 13.825
+NFET_BOTTOM = 14.1
+TRACK_VIA = 14.6
+JOG_LOW = 15.3
+JOG_HIGH = 15.6
+NWELL_LOW = 15.45
+DROP_VIA = 20.2
+PFET_TOP = 20.7
+PFET_BAR = 21.02
+NTAP_ROW = 21.75
+NWELL_HIGH = 22.2
 TRACKS = ["vcm", "refline", "hold", "reset_b", "sample", "sample_wide",
           "sel_a", "sel_b", "sel_c", "reset", "ref_vref1", "ref_vcm", "vref1"]
-TRACK_Y = {name: 13.4 + 0.65 * index for index, name in enumerate(TRACKS)}
+TRACK_Y = {name: 4.5 + 0.65 * index for index, name in enumerate(TRACKS)}
 TOP_NODE_Y = 24.6
 BOTTOM_NODE_Y = 23.15
 
@@ -94,9 +97,10 @@ class Drawing:
         self.square("mcon", x, y, 0.17)
         self.square("met1", x, y, 0.32)
 
-    def via1(self, x, y):
+    def via1(self, x, y, landing=True):
         self.square("via1", x, y, 0.15)
-        self.square("met1", x, y, 0.32)
+        if landing:
+            self.square("met1", x, y, 0.32)
         self.square("met2", x, y, 0.32)
 
     def via2(self, x, y):
@@ -133,22 +137,22 @@ def mos(draw, cx, width, length, kind):
     """One transistor with vertical gate; returns the x of its left and right strips."""
     half = length / 2
     if kind == "n":
-        y0, y1 = NFET_TOP - width, NFET_TOP
+        y0, y1 = NFET_BOTTOM, NFET_BOTTOM + width
     else:
-        y0, y1 = PFET_BOTTOM, PFET_BOTTOM + width
+        y0, y1 = PFET_TOP - width, PFET_TOP
     draw.box("diff", cx - half - 0.29, y0, cx + half + 0.29, y1)
     draw.box("nsdm" if kind == "n" else "psdm", cx - half - 0.415, y0 - 0.125, cx + half + 0.415, y1 + 0.125)
     draw.box("lvtn", cx - half - 0.47, y0 - 0.18, cx + half + 0.47, y1 + 0.18)
 
-    # gate with its pad on the far side of the row
+    # gate pads face away from the other device of the pair
     pad = max(0.33, length)
     if kind == "n":
-        draw.box("poly", cx - half, y0 - 0.13, cx + half, y1 + 0.11)
-        pad_y = y1 + 0.275
+        draw.box("poly", cx - half, y0 - 0.11, cx + half, y1 + 0.13)
+        pad_y = y0 - 0.275
     else:
-        # p+ diffusion wants 0.235 to a poly contact, so this pad sits lower
-        draw.box("poly", cx - half, y0 - 0.155, cx + half, y1 + 0.13)
-        pad_y = y0 - 0.32
+        # p+ diffusion wants 0.235 to a poly contact, so this pad sits further out
+        draw.box("poly", cx - half, y0 - 0.13, cx + half, y1 + 0.155)
+        pad_y = y1 + 0.32
     draw.box("poly", cx - pad / 2, pad_y - 0.165, cx + pad / 2, pad_y + 0.165)
     draw.square("licon", cx, pad_y, 0.17)
     draw.square("npc", cx, pad_y, 0.37)
@@ -173,24 +177,29 @@ def mos(draw, cx, width, length, kind):
 
 
 def gate_pair(draw, cx, nfet_width, pfet_width, pfet_length=0.35):
-    """Transmission gate: nfet above pfet, joined source and drain strips at the pfet's x."""
-    n_left, n_right, n_low, _ = mos(draw, cx, nfet_width, 0.15, "n")
-    p_left, p_right, _, p_high = mos(draw, cx, pfet_width, pfet_length, "p")
+    """Transmission gate, nfet under pfet; returns the strips' x at the pfet and at the nfet."""
+    n_left, n_right, _, n_high = mos(draw, cx, nfet_width, 0.15, "n")
+    p_left, p_right, p_low, _ = mos(draw, cx, pfet_width, pfet_length, "p")
     for n_x, p_x in ((n_left, p_left), (n_right, p_right)):
-        draw.box("met1", p_x - 0.145, p_high - 0.1, p_x + 0.145, JOG_HIGH)
-        draw.box("met1", n_x - 0.145, JOG_LOW, n_x + 0.145, n_low + 0.1)
-    return p_left, p_right
+        draw.box("met1", n_x - 0.145, n_high - 0.1, n_x + 0.145, JOG_HIGH)
+        draw.box("met1", p_x - 0.145, JOG_LOW, p_x + 0.145, p_low + 0.1)
+    return p_left, p_right, n_left, n_right
 
 
 def gate_bar(draw, y, x0, x1):
     draw.box("met1", x0 - 0.16, y - 0.115, x1 + 0.16, y + 0.115)
 
 
-def stub(draw, x, y0, y1, upper=True):
+def stub(draw, x, y0, y1, upper=True, landing=True):
     draw.vline("met2", x, y0, y1)
-    draw.via1(x, y0)
+    draw.via1(x, y0, landing)
     if upper:
         draw.via1(x, y1)
+
+
+def strip_stub(draw, x, y0, y1, upper=True):
+    """Riser from a source or drain strip, whose own met1 encloses the via."""
+    stub(draw, x, y0, y1, upper, landing=False)
 
 
 # kit cell pins, cell coordinates
@@ -215,8 +224,18 @@ def hop(draw, start, end):
 
 
 def row_wells(draw, x0, x1):
-    draw.box("nwell", x0, CELL_ROW + 1.305, x1, NWELL_TOP)
-    # substrate tap under the vss track
+    # pfet well with its tap under the upper vccd line
+    draw.box("nwell", x0, NWELL_LOW, x1, NWELL_HIGH)
+    draw.box("tap", x0 + 0.2, NTAP_ROW - 0.25, x1 - 0.2, NTAP_ROW + 0.25)
+    draw.box("nsdm", x0 + 0.075, NTAP_ROW - 0.375, x1 - 0.075, NTAP_ROW + 0.375)
+    draw.box("li", x0 + 0.2, NTAP_ROW - 0.165, x1 - 0.2, NTAP_ROW + 0.165)
+    x = x0 + 0.5
+    while x < x1 - 0.5:
+        draw.square("licon", x, NTAP_ROW, 0.17)
+        draw.square("mcon", x, NTAP_ROW, 0.17)
+        x += 0.5
+
+    # substrate tap under the vss line
     draw.box("tap", x0 + 0.2, TAP_ROW - 0.27, x1 - 0.2, TAP_ROW + 0.27)
     draw.box("psdm", x0 + 0.075, TAP_ROW - 0.395, x1 - 0.075, TAP_ROW + 0.395)
     draw.box("li", x0 + 0.2, TAP_ROW - 0.165, x1 - 0.2, TAP_ROW + 0.165)
@@ -232,6 +251,7 @@ def tile_rails(draw):
     draw.hline("met1", CELL_ROW, 0.0, PITCH, 0.48)
     draw.hline("met1", CELL_ROW + 2.72, 0.0, PITCH, 0.48)
     draw.hline("met1", TAP_ROW, 0.0, PITCH, 0.5)
+    draw.hline("met1", NTAP_ROW, 0.0, PITCH, 0.5)
     for name in TRACKS[:6]:
         draw.hline("met1", TRACK_Y[name], 0.0, PITCH, 0.3)
 
@@ -326,14 +346,14 @@ def unit_tile(draw, cells, unit, sel_track):
         gate_bar(draw, NFET_BAR, n_source[0], cx)
 
     # source and drain strips to their nets
-    stub(draw, strips["hold"][0], STRIP_VIA, TOP_NODE_Y, upper=False)
-    stub(draw, strips["hold"][1], STRIP_VIA, TOP_NODE_Y, upper=False)
-    stub(draw, strips["top"][0], STRIP_VIA, TOP_NODE_Y, upper=False)
-    stub(draw, strips["top"][1], STRIP_VIA, TRACK_Y["vcm"])
-    stub(draw, strips["ref"][0], STRIP_VIA, BOTTOM_NODE_Y, upper=False)
-    stub(draw, strips["ref"][1], STRIP_VIA, TRACK_Y["refline"])
-    stub(draw, strips["bot"][0], STRIP_VIA, BOTTOM_NODE_Y, upper=False)
-    stub(draw, strips["bot"][1], STRIP_VIA, TRACK_Y["vcm"])
+    strip_stub(draw, strips["hold"][0], DROP_VIA, TOP_NODE_Y, upper=False)
+    strip_stub(draw, strips["hold"][1], DROP_VIA, TOP_NODE_Y, upper=False)
+    strip_stub(draw, strips["top"][0], DROP_VIA, TOP_NODE_Y, upper=False)
+    strip_stub(draw, strips["top"][3], TRACK_VIA, TRACK_Y["vcm"])
+    strip_stub(draw, strips["ref"][0], DROP_VIA, BOTTOM_NODE_Y, upper=False)
+    strip_stub(draw, strips["ref"][3], TRACK_VIA, TRACK_Y["refline"])
+    strip_stub(draw, strips["bot"][0], DROP_VIA, BOTTOM_NODE_Y, upper=False)
+    strip_stub(draw, strips["bot"][3], TRACK_VIA, TRACK_Y["vcm"])
 
     draw.label("met4", f"top{unit}", 6.6, 21.0)
     draw.label("met3", f"bottom{unit}", 17.0, 23.3)
@@ -374,13 +394,13 @@ def feedback_tile(draw, cells):
     hop(draw, reset_b, buffer_in)
     stub(draw, reset_in[0], reset_in[1], TRACK_Y["reset"])
 
-    sum_left, middle_one = gate_pair(draw, 3.9, 0.42, 5.0)
-    middle_two, out_right = gate_pair(draw, 5.3, 1.0, 5.0)
-    middle_three, rest_vcm = gate_pair(draw, 7.2, 0.42, 1.0)
+    sum_left, middle_one, _, _ = gate_pair(draw, 3.9, 0.42, 5.0)
+    middle_two, out_right, _, _ = gate_pair(draw, 5.3, 1.0, 5.0)
+    middle_three, _, _, rest_vcm = gate_pair(draw, 7.2, 0.42, 1.0)
 
     # reset_b: pfets of both series switches, the rest nfet, and the track of every tile
-    stub(draw, reset_b[0], reset_b[1], TRACK_Y["reset_b"])
-    draw.via1(reset_b[0], PFET_BAR)
+    stub(draw, reset_b[0], reset_b[1], PFET_BAR)
+    draw.via1(reset_b[0], TRACK_Y["reset_b"])
     gate_bar(draw, PFET_BAR, reset_b[0], 5.3)
     stub(draw, 8.3, NFET_BAR, TRACK_Y["reset_b"])
     gate_bar(draw, NFET_BAR, 7.2, 8.3)
@@ -389,7 +409,7 @@ def feedback_tile(draw, cells):
     on_x = 6.25
     draw.hline("met2", reset_on[1], reset_on[0], on_x)
     draw.via1(reset_on[0], reset_on[1])
-    draw.vline("met2", on_x, reset_on[1] - 0.07, NFET_BAR)
+    draw.vline("met2", on_x, reset_on[1], PFET_BAR)
     draw.via1(on_x, PFET_BAR)
     draw.via1(on_x, NFET_BAR)
     gate_bar(draw, PFET_BAR, on_x, 7.2)
@@ -400,11 +420,11 @@ def feedback_tile(draw, cells):
     for x in (middle_one, middle_two, middle_three):
         draw.square("mcon", x, (JOG_LOW + JOG_HIGH) / 2, 0.17)
     draw.box("met1", middle_one - 0.145, JOG_LOW, middle_two + 0.145, JOG_HIGH)
-    draw.label("met1", "middle", middle_one, 7.0)
+    draw.label("met1", "middle", middle_one, 18.0)
 
-    stub(draw, sum_left, STRIP_VIA, TOP_NODE_Y, upper=False)
-    stub(draw, out_right, STRIP_VIA, BOTTOM_NODE_Y, upper=False)
-    stub(draw, rest_vcm, STRIP_VIA, TRACK_Y["vcm"])
+    strip_stub(draw, sum_left, DROP_VIA, TOP_NODE_Y, upper=False)
+    strip_stub(draw, out_right, DROP_VIA, BOTTOM_NODE_Y, upper=False)
+    strip_stub(draw, rest_vcm, TRACK_VIA, TRACK_Y["vcm"])
 
     # reference line select, each side split in two parallel gates
     for x, track, level in ((9.5, "ref_vref1", "vref1"), (15.0, "ref_vcm", "vcm")):
@@ -415,9 +435,9 @@ def feedback_tile(draw, cells):
         stub(draw, select_in[0], select_in[1], TRACK_Y[track])
         first, second = x + 2.5, x + 3.9
         for cx in (first, second):
-            refline, level_strip = gate_pair(draw, cx, 1.0, 5.0)
-            stub(draw, refline, STRIP_VIA, TRACK_Y["refline"])
-            stub(draw, level_strip, STRIP_VIA, TRACK_Y[level])
+            _, _, refline, level_strip = gate_pair(draw, cx, 1.0, 5.0)
+            strip_stub(draw, refline, TRACK_VIA, TRACK_Y["refline"])
+            strip_stub(draw, level_strip, TRACK_VIA + 0.4, TRACK_Y[level])
         stub(draw, select_b[0], select_b[1], PFET_BAR)
         gate_bar(draw, PFET_BAR, select_b[0], second)
         stub(draw, (first + second) / 2, NFET_BAR, TRACK_Y[track])
@@ -461,9 +481,9 @@ def build(path):
     # straps joining the rows at the left edge
     vss_rows = [CELL_ROW, TAP_ROW]
     for name, x in STRAP_X.items():
-        draw.vline("met2", x, CELL_ROW - 0.3, (ROWS - 1) * PITCH + TRACK_Y["sel_c"] + 0.3, 0.4)
+        draw.vline("met2", x, CELL_ROW - 0.3, (ROWS - 1) * PITCH + NTAP_ROW + 0.3, 0.4)
         for row in range(ROWS):
-            levels = {"vss": vss_rows, "vccd": [CELL_ROW + 2.72]}.get(name, [TRACK_Y.get(name, 0.0)])
+            levels = {"vss": vss_rows, "vccd": [CELL_ROW + 2.72, NTAP_ROW]}.get(name, [TRACK_Y.get(name, 0.0)])
             for level in levels:
                 draw.via1(x, row * PITCH + level)
         draw.label("met2", name, x, CELL_ROW, port=name not in ("refline", "reset_b"))
@@ -472,6 +492,7 @@ def build(path):
         draw.hline("met1", y + CELL_ROW, TRACK_END, 0.0, 0.48)
         draw.hline("met1", y + CELL_ROW + 2.72, TRACK_END, 0.0, 0.48)
         draw.hline("met1", y + TAP_ROW, TRACK_END, 0.0, 0.5)
+        draw.hline("met1", y + NTAP_ROW, TRACK_END, 0.0, 0.5)
         for name in TRACKS[:6]:
             draw.hline("met1", y + TRACK_Y[name], TRACK_END, 0.0, 0.3)
 
