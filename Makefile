@@ -26,6 +26,10 @@ layout-tools:
 build/gds/lifecap_array.gds: layout/lifecap_array.py | layout-tools
 	$(LAYOUT_PYTHON) layout/lifecap_array.py $@
 
+# datasheet picture of the drawn array, a generated file committed under doc/plots
+layout-plot: build/gds/lifecap_array.gds
+	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/lifecap_array_layout.png
+
 # pytest is not part of the machine image, so it is installed on first use
 tools:
 	@for tool in ngspice iverilog vvp; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
