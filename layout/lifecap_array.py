@@ -43,15 +43,17 @@ TRACKS = ["vcm", "refline", "hold", "reset_b", "sample", "sample_wide",
           "sel_a", "sel_b", "sel_c", "reset", "ref_vref1", "ref_vcm", "vref1"]
 TRACK_Y = {name: 4.5 + 0.65 * index for index, name in enumerate(TRACKS)}
 TOP_NODE_Y = 24.6
-BOTTOM_NODE_Y = 23.15
+BOTTOM_NODE_Y = 22.98
 
 # left straps, outside the sites
 STRAPS = ["vss", "vccd", "vcm", "refline", "hold", "reset_b", "sample", "sample_wide"]
 STRAP_X = {name: -1.2 - 0.9 * index for index, name in enumerate(STRAPS)}
 TRACK_END = -9.0
 
-SUM_STRIP = (2.8, 4.4)
-OUT_STRIP = (23.8, 25.4)
+# summing bus on met5 along the top channel, output line on met4 down the right channel
+SUM_BUS = (23.805, 25.405)
+OUT_LINE = (24.1, 25.1)
+SUM_BAR = (131.6, 133.2)
 
 
 def snap(value):
@@ -263,41 +265,45 @@ def plates(draw, top_tab=True, bottom_tab=True, sum_stack=True):
     # about 45 fF for a full plate, which would dilute every unit's deviation by 4 %. The top
     # plate is therefore reached through a small met4 patch at the edge of the capm.
 
-    # sum drop under the summing strip, in the top channel
+    # sum drop from the bus, in the top channel
     middle = (ISLAND_LOW + ISLAND_HIGH) / 2
     if sum_stack:
-        draw.box("met4", SUM_STRIP[0], 23.2, SUM_STRIP[1], ISLAND_HIGH)
-        draw.square("via4", 3.6, 23.9, 0.8)
-        draw.box("met3", 3.0, ISLAND_LOW, 4.3, ISLAND_HIGH)
-        draw.square("via3", 4.0, middle, 0.2)
+        draw.box("met4", 2.6, 23.3, 4.6, 25.3)
+        draw.square("via4", 3.4, middle, 0.8)
+        draw.box("met3", 3.0, ISLAND_LOW, 4.5, ISLAND_HIGH)
+        draw.square("via3", 4.2, middle, 0.2)
 
     # top plate tab to its own island
     if top_tab:
-        draw.box("met4", 6.0, 19.6, 7.2, ISLAND_HIGH)
-        for x in (6.35, 6.75):
-            for j in range(7):
-                draw.square("via3", x, 19.9 + 0.4 * j, 0.2)
+        top_patch(draw, 6.0, 7.2, ISLAND_HIGH)
         draw.box("met3", 6.0, ISLAND_LOW, 7.2, ISLAND_HIGH)
         draw.square("via3", 6.3, middle, 0.2)
         draw.via2(6.9, TOP_NODE_Y)
         draw.hline("met2", TOP_NODE_Y, 4.22, 9.08)
 
-    # bottom plate tab, via2 kept off the capm
+    # bottom plate tab, via2 kept off the capm and the tab below the bus
     if bottom_tab:
-        draw.box("met3", 16.5, CAP_HIGH, 17.5, 23.5)
+        draw.box("met3", 16.5, CAP_HIGH, 17.5, 23.3)
         draw.via2(17.0, BOTTOM_NODE_Y)
         draw.hline("met2", BOTTOM_NODE_Y, 14.58, 20.08)
 
 
-def met5_strips(draw):
-    draw.box("met5", SUM_STRIP[0], 0.0, SUM_STRIP[1], PITCH)
-    draw.box("met5", OUT_STRIP[0], 0.0, OUT_STRIP[1], PITCH)
+def top_patch(draw, x0, x1, y1):
+    draw.box("met4", x0, 21.3, x1, y1)
+    for x in (x0 + 0.35, x1 - 0.45):
+        for y in (21.6, 22.0, 22.4):
+            draw.square("via3", x, y, 0.2)
+
+
+def bus_lines(draw):
+    draw.box("met5", 0.0, SUM_BUS[0], PITCH, SUM_BUS[1])
+    draw.box("met4", OUT_LINE[0], 0.0, OUT_LINE[1], PITCH)
 
 
 def dummy_tile(draw):
     tile_rails(draw)
     plates(draw)
-    met5_strips(draw)
+    bus_lines(draw)
     # both plates to vss through the same drops as a unit's
     for x in (4.22, 9.08):
         stub(draw, x, TAP_ROW, TOP_NODE_Y, upper=False)
@@ -308,7 +314,7 @@ def dummy_tile(draw):
 def unit_tile(draw, cells, unit, sel_track):
     tile_rails(draw)
     plates(draw)
-    met5_strips(draw)
+    bus_lines(draw)
     draw.via2(3.58, TOP_NODE_Y)
     row_wells(draw, 0.3, 21.4)
 
@@ -355,30 +361,23 @@ def unit_tile(draw, cells, unit, sel_track):
     strip_stub(draw, strips["bot"][0], DROP_VIA, BOTTOM_NODE_Y, upper=False)
     strip_stub(draw, strips["bot"][3], TRACK_VIA, TRACK_Y["vcm"])
 
-    draw.label("met4", f"top{unit}", 6.6, 21.0)
+    draw.label("met4", f"top{unit}", 6.6, 22.0)
     draw.label("met3", f"bottom{unit}", 17.0, 23.3)
 
 
 def feedback_tile(draw, cells):
     tile_rails(draw)
     plates(draw, top_tab=False, bottom_tab=False)
-    met5_strips(draw)
+    bus_lines(draw)
     draw.via2(3.58, TOP_NODE_Y)
     row_wells(draw, 0.3, 20.8)
 
-    # top plate straight up to the summing strip
-    draw.box("met4", SUM_STRIP[0], 5.0, SUM_STRIP[1], 17.0)
-    for y in (6.0, 11.0, 16.0):
-        draw.square("via4", 3.6, y, 0.8)
-    for x in (3.2, 3.6, 4.0):
-        for j in range(10):
-            draw.square("via3", x, 7.3 + 0.4 * j, 0.2)
+    # top plate joins the sum drop that every tile has, so the unit above sees no other sum metal
+    top_patch(draw, 2.6, 4.6, 23.3)
 
-    # bottom plate to the output strip in the corner of the channels
-    draw.box("met3", 22.0, CAP_HIGH, 24.6, 23.6)
-    draw.square("via3", 24.1, 23.2, 0.2)
-    draw.box("met4", OUT_STRIP[0], 22.9, OUT_STRIP[1], 24.2)
-    draw.square("via4", 24.6, 23.55, 0.8)
+    # bottom plate to the output line in the corner of the channels
+    draw.box("met3", 22.0, CAP_HIGH, 24.9, 23.6)
+    draw.square("via3", 24.6, 23.2, 0.2)
     draw.via2(22.3, BOTTOM_NODE_Y)
     draw.hline("met2", BOTTOM_NODE_Y, 5.62, 22.3)
 
@@ -515,14 +514,16 @@ def build(path):
         draw.label("met1", name, TRACK_END - 0.8, y, port=True)
 
     # summing bar along the top, output bar along the bottom
+    # summing bar at the right edge, output bar along the bottom
+    for row in range(ROWS):
+        draw.box("met5", width, row * PITCH + SUM_BUS[0], SUM_BAR[1], row * PITCH + SUM_BUS[1])
+    draw.box("met5", SUM_BAR[0], SUM_BUS[0], SUM_BAR[1], (ROWS - 1) * PITCH + SUM_BUS[1])
     for column in range(COLUMNS):
         x = column * PITCH
-        draw.box("met5", x + SUM_STRIP[0], height, x + SUM_STRIP[1], height + 2.0)
-        draw.box("met5", x + OUT_STRIP[0], -2.0, x + OUT_STRIP[1], 0.0)
-    draw.box("met5", SUM_STRIP[0], height + 2.0, (COLUMNS - 1) * PITCH + SUM_STRIP[1], height + 3.6)
-    draw.box("met5", OUT_STRIP[0], -3.6, (COLUMNS - 1) * PITCH + OUT_STRIP[1], -2.0)
-    draw.label("met5", "sum", SUM_STRIP[0] + 0.8, height + 2.8, port=True)
-    draw.label("met5", "out", OUT_STRIP[0] + 0.8, -2.8, port=True)
+        draw.box("met4", x + OUT_LINE[0], -1.0, x + OUT_LINE[1], 0.0)
+    draw.box("met4", OUT_LINE[0], -2.0, (COLUMNS - 1) * PITCH + OUT_LINE[1], -1.0)
+    draw.label("met5", "sum", (SUM_BAR[0] + SUM_BAR[1]) / 2, SUM_BUS[0] + 0.8, port=True)
+    draw.label("met4", "out", OUT_LINE[0] + 0.5, -1.5, port=True)
 
     # implants closer than their spacing rule are merged
     for name in ("nsdm", "psdm", "lvtn"):
