@@ -25,7 +25,7 @@ CAP_HIGH = 22.71
 ISLAND_LOW = 24.1
 ISLAND_HIGH = 25.1
 
-# rows of the tile
+# heights in the tile
 CELL_ROW = 0.8
 TAP_ROW = 13.0
 NFET_BAR = 13.825
@@ -42,6 +42,7 @@ NWELL_HIGH = 22.2
 TRACKS = ["vcm", "refline", "hold", "reset_b", "sample", "sample_wide",
           "sel_a", "sel_b", "sel_c", "reset", "ref_vref1", "ref_vcm", "vref1"]
 TRACK_Y = {name: 4.5 + 0.65 * index for index, name in enumerate(TRACKS)}
+SHARED_TRACKS = TRACKS[:6]
 TOP_NODE_Y = 24.6
 BOTTOM_NODE_Y = 22.98
 
@@ -90,8 +91,8 @@ class Drawing:
         shape = db.DBox(snap(x + self.dx - 0.05), snap(y + self.dy - 0.05), snap(x + self.dx + 0.05), snap(y + self.dy + 0.05))
         self.cell.shapes(self.pin_index[layer]).insert(shape)
 
-    def place(self, master, x, y, mirror=False):
-        trans = db.DCplxTrans(1.0, 0.0, mirror, snap(x + self.dx), snap(y + self.dy))
+    def place(self, master, x, y):
+        trans = db.DCplxTrans(1.0, 0.0, False, snap(x + self.dx), snap(y + self.dy))
         self.cell.insert(db.DCellInstArray(master.cell_index(), trans))
 
     # contacts and vias
@@ -110,16 +111,6 @@ class Drawing:
         self.square("met2", x, y, 0.37)
         self.square("met3", x, y, 0.37)
 
-    def via3(self, x, y):
-        self.square("via3", x, y, 0.2)
-        self.square("met3", x, y, 0.38)
-        self.square("met4", x, y, 0.38)
-
-    def via4(self, x, y):
-        self.square("via4", x, y, 0.8)
-        self.square("met4", x, y, 1.2)
-        self.square("met5", x, y, 1.6)
-
     def vline(self, layer, x, y0, y1, width=0.14):
         y0, y1 = sorted((y0, y1))
         self.box(layer, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
@@ -136,7 +127,7 @@ def contact_column(pitch, count, low, high, size=0.17):
 
 
 def mos(draw, cx, width, length, kind):
-    """One transistor with vertical gate; returns the x of its left and right strips."""
+    """One transistor with a vertical gate; returns its strips' x and their lower and upper ends."""
     half = length / 2
     if kind == "n":
         y0, y1 = NFET_BOTTOM, NFET_BOTTOM + width
@@ -254,16 +245,13 @@ def tile_rails(draw):
     draw.hline("met1", CELL_ROW + 2.72, 0.0, PITCH, 0.48)
     draw.hline("met1", TAP_ROW, 0.0, PITCH, 0.5)
     draw.hline("met1", NTAP_ROW, 0.0, PITCH, 0.5)
-    for name in TRACKS[:6]:
+    for name in SHARED_TRACKS:
         draw.hline("met1", TRACK_Y[name], 0.0, PITCH, 0.3)
 
 
 def plates(draw, top_tab=True, bottom_tab=True, sum_stack=True):
     draw.box("capm", CAP_LOW, CAP_LOW, CAP_HIGH, CAP_HIGH)
     draw.box("met3", CAP_LOW - 0.14, CAP_LOW - 0.14, CAP_HIGH + 0.14, CAP_HIGH + 0.14)
-    # Magic counts met4 over met3 across the capm as wiring capacitance in parallel with the mim,
-    # about 45 fF for a full plate, which would dilute every unit's deviation by 4 %. The top
-    # plate is therefore reached through a small met4 patch at the edge of the capm.
 
     # sum drop from the bus, in the top channel
     middle = (ISLAND_LOW + ISLAND_HIGH) / 2
@@ -289,6 +277,8 @@ def plates(draw, top_tab=True, bottom_tab=True, sum_stack=True):
 
 
 def top_patch(draw, x0, x1, y1):
+    # Magic counts met4 over met3 across the capm as wiring in parallel with the mim (45 fF for a
+    # full plate, a 4 % dilution of every deviation), so the top plate is reached through a patch
     draw.box("met4", x0, 21.3, x1, y1)
     for x in (x0 + 0.35, x1 - 0.45):
         for y in (21.6, 22.0, 22.4):
@@ -404,7 +394,7 @@ def feedback_tile(draw, cells):
     stub(draw, 8.3, NFET_BAR, TRACK_Y["reset_b"])
     gate_bar(draw, NFET_BAR, 7.2, 8.3)
 
-    # reset_on: jogs right on met2 under the row top to reach between the switches
+    # reset_on jogs right on met2 inside the cell row to come up between the switches
     on_x = 6.25
     draw.hline("met2", reset_on[1], reset_on[0], on_x)
     draw.via1(reset_on[0], reset_on[1])
@@ -414,7 +404,7 @@ def feedback_tile(draw, cells):
     gate_bar(draw, PFET_BAR, on_x, 7.2)
     gate_bar(draw, NFET_BAR, 3.9, on_x)
 
-    # middle node on li under the output strip
+    # middle node on li, passing under the output strip of the second switch
     draw.box("li", middle_one - 0.085, (JOG_LOW + JOG_HIGH) / 2 - 0.085, middle_three + 0.085, (JOG_LOW + JOG_HIGH) / 2 + 0.085)
     for x in (middle_one, middle_two, middle_three):
         draw.square("mcon", x, (JOG_LOW + JOG_HIGH) / 2, 0.17)
@@ -492,7 +482,7 @@ def build(path):
         draw.hline("met1", y + CELL_ROW + 2.72, TRACK_END, 0.0, 0.48)
         draw.hline("met1", y + TAP_ROW, TRACK_END, 0.0, 0.5)
         draw.hline("met1", y + NTAP_ROW, TRACK_END, 0.0, 0.5)
-        for name in TRACKS[:6]:
+        for name in SHARED_TRACKS:
             draw.hline("met1", y + TRACK_Y[name], TRACK_END, 0.0, 0.3)
 
     # select lines run the whole row so that every unit sees the same three; a line with no
@@ -513,7 +503,6 @@ def build(path):
         draw.hline("met1", y, TRACK_END - 1.0, column * PITCH + 21.5, 0.3)
         draw.label("met1", name, TRACK_END - 0.8, y, port=True)
 
-    # summing bar along the top, output bar along the bottom
     # summing bar at the right edge, output bar along the bottom
     for row in range(ROWS):
         draw.box("met5", width, row * PITCH + SUM_BUS[0], SUM_BAR[1], row * PITCH + SUM_BUS[1])
