@@ -19,7 +19,7 @@ build/rtl/lifecap_sequencer_tb.vvp: rtl/lifecap_sequencer.sv tests/sequencer/lif
 
 layout: build/gds/lifecap_array.gds
 
-# the klayout module comes with the machine's $$PYTHON_EXE, or from pip on first use
+# the klayout module comes with the machine's PYTHON_EXE, or from pip on first use
 layout-tools:
 	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout
 
