@@ -1,4 +1,5 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/lifecapmonitor.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -6,9 +7,9 @@ CROSSINGS := ss_1v98_cold,ff_1v62_hot,ss_1v62_hot,ss_rc_low_1v62_cold,ff_rc_high
 CROSSING_BENCHES := ota_stability buffer_stability noise droop power wakeup
 MISMATCH_SAMPLES := 16
 
-.PHONY: all rtl tools test test-python test-sequencer scan plots signoff crossings mismatch clean
+.PHONY: all rtl layout layout-tools layout-plot tools test test-python test-sequencer scan plots signoff crossings mismatch clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/lifecap_sequencer.vvp build/rtl/lifecap_sequencer_tb.vvp
 
@@ -19,6 +20,19 @@ build/rtl/lifecap_sequencer.vvp: benches/cosim/lifecap_sequencer_cosim.sv rtl/li
 build/rtl/lifecap_sequencer_tb.vvp: rtl/lifecap_sequencer.sv tests/sequencer/lifecap_sequencer_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+layout: build/gds/lifecap_array.gds
+
+# the klayout module comes with the machine's PYTHON_EXE, or from pip on first use
+layout-tools:
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout
+
+build/gds/lifecap_array.gds: layout/lifecap_array.py | layout-tools
+	$(LAYOUT_PYTHON) layout/lifecap_array.py $@
+
+# datasheet picture of the drawn array, a generated file committed under doc/plots
+layout-plot: build/gds/lifecap_array.gds
+	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/lifecap_array_layout.png
 
 # pytest is not part of the machine image, so it is installed on first use
 tools:
