@@ -9,6 +9,13 @@ vref1_source vref1_bench 0 {vref1}
 rvref1 vref1_bench vref1 100
 vcm_source vcm_bench 0 {vcm}
 rvcm vcm_bench vcm 100
+.csparam step_high = {vref1 - vcm}
+.csparam high_target = {vref1}
+
+* pad, esd and trace on every bench-fed pin
+cibias_pad ibias_pin 0 5p
+cvref1_pad vref1 0 5p
+cvcm_pad vcm 0 5p
 
 * static phases through the sequencer's output drivers, levels set below
 vpd pd 0 0
@@ -42,19 +49,18 @@ cpin_wire pin_out 0 50f
 rpin pin_out pin 1k
 cpin pin 0 20p
 
-* dc loop for the hold configuration, open above a few hertz
-vlevel sum loop_middle 0
+* dc loop for the hold configuration, open above a few hertz, holds ota_out at sum + vlevel
+vlevel loop_middle sum 0
 lloop loop_middle ota_out 1e9
 
-* ac ground on the output, only for the island capacitance run
+* ac drive on the output, only for the island capacitance run
 cground ota_out ground_switch 1
-rground ground_switch 0 1e15
+rground ground_switch ground_drive 1e15
+vground ground_drive 0 dc 0 ac 0
 
 * island probe: its output is the charge frozen on the summing node, divided by the feedback unit
 eisland island 0 vol='(1 + island_ratio) * v(sum) - v(ota_out)'
 .param island_ratio = 0.3
-rinject_return inject 0 1e15
-iinject sum inject dc 0 ac 0
 
 * noise analyses need an input source, this one drives nothing
 vnoise_input noise_input 0 dc 0 ac 1
@@ -93,13 +99,13 @@ let total = 1e6 * onoise_total
 set unit_uv = $&total
 destroy all
 
-* island capacitance, isolated summing node (tick 7), output held at ac ground
+* island capacitance against the feedback unit, isolated summing node (tick 7)
+* an ac step on the output divides onto the island as cfb / (cfb + cp), which needs no device name
 alter vreset dc = 0
 alter @rground[resistance] = 1e-3
-alter iinject ac = 1
+alter vground ac = 1
 ac lin 1 1meg 1meg
-let island = 1 / (2 * 3.141592653589793 * 1e6 * abs(v(sum)))
-let ratio = island / @c.xarray.xfeedback.c1[capacitance] - 1
+let ratio = abs(v(ota_out)) / abs(v(sum)) - 1
 set parasitic_ratio = $&ratio
 destroy all
 alterparam island_ratio = $parasitic_ratio
@@ -118,13 +124,23 @@ alter vreset dc = 0
 alter vsample dc = 0
 alter vwide dc = 0
 alter vhold dc = $hi
+op
+let level = v(ota_out)
+set hold_low_ota_out_v = $&level
+destroy all
 noise v(pin) vnoise_input dec 20 1 1e11
 setplot previous
 let integral = integ(onoise_spectrum^2 * 2 * sin(pi * frequency * 1e-6)^2)
 let total = 1e6 * sqrt(integral[length(integral) - 1])
 set hold_low_uv = $&total
 destroy all
-alter vlevel dc = 0.3
+alter vlevel dc = $&step_high
+op
+let level = v(ota_out)
+set hold_high_ota_out_v = $&level
+let error = 1e3 * abs(v(ota_out) - $&high_target)
+set high_level_error_mv = $&error
+destroy all
 noise v(pin) vnoise_input dec 20 1 1e11
 setplot previous
 let integral = integ(onoise_spectrum^2 * 2 * sin(pi * frequency * 1e-6)^2)
@@ -141,7 +157,10 @@ echo "unit_sample_uv = $unit_uv"
 echo "island_parasitic_ratio = $parasitic_ratio"
 echo "island_reset_uv = $island_uv"
 echo "hold_low_uv = $hold_low_uv"
+echo "hold_low_ota_out_v = $hold_low_ota_out_v"
 echo "hold_high_uv = $hold_high_uv"
+echo "hold_high_ota_out_v = $hold_high_ota_out_v"
+echo "high_level_error_mv = $high_level_error_mv"
 echo "noise_uv = $&noise"
 .endc
 .end
