@@ -1,0 +1,250 @@
+"""Charge that each unit of lifecap_array moves onto a summing net held at Vcm, as a command bench.
+
+The blank pair (no unit selected) carries the feedback unit's and the wiring's charge, which is
+taken out of every unit's CDS charge.
+"""
+
+import re
+import sys
+
+from lifecap import array_nets, bench
+
+TICK = 62.5e-9
+TICKS_PER_HALF = 16
+LEAD_TICKS = 4
+PAIRS = 1 + array_nets.UNITS
+HALVES = 2 * PAIRS
+EDGE = 1e-9
+OUT_RISE = 100e-9
+OUT_FALL = 20e-9
+WINDOW_START_TICK = 6.5
+WINDOW_END_LEAD = 2e-9
+# a unit whose charge is this far from Cn (Vref1 - Vcm) was not measured, whatever its ratio
+CHARGE_TOLERANCE = 0.05
+
+PHASES = ("reset", "sample", "sample_wide", "hold", "ref_vref1", "ref_vcm")
+SELECTS = tuple(f"sel{unit}" for unit in range(array_nets.UNITS))
+
+_LINE = re.compile(r"^\s*(charge|capacitance)_(\d+)\s*=\s*(\S+)\s*$")
+
+
+class ChargeError(ValueError):
+    pass
+
+
+def half_start(half):
+    return (LEAD_TICKS + TICKS_PER_HALF * half) * TICK
+
+
+def high_intervals():
+    """Each control's high intervals in seconds, at the sequencer's ticks."""
+    intervals = {name: [] for name in SELECTS + PHASES}
+    for half in range(HALVES):
+        start = half_start(half)
+        pair, second = divmod(half, 2)
+
+        def ticks(first, last):
+            return (start + first * TICK, start + (last + 1) * TICK)
+
+        intervals["reset"].append(ticks(1, 6))
+        intervals["sample"].append(ticks(1, 7))
+        intervals["sample_wide"].append(ticks(0, 8))
+        intervals["hold"].append(ticks(8, 15))
+        intervals["ref_vcm" if second else "ref_vref1"].append(ticks(1, 15))
+        if pair > 0:
+            intervals[f"sel{pair - 1}"].append(ticks(0, 15))
+    return {name: _merged(spans) for name, spans in intervals.items()}
+
+
+def _merged(spans):
+    merged = []
+    for begin, end in sorted(spans):
+        if merged and abs(begin - merged[-1][1]) < 1e-15:
+            merged[-1] = (merged[-1][0], end)
+        else:
+            merged.append((begin, end))
+    return merged
+
+
+def pulse_pwl(spans, high):
+    points = [(0.0, 0.0)]
+    for begin, end in spans:
+        points += [(begin, 0.0), (begin + EDGE, high), (end, high), (end + EDGE, 0.0)]
+    return _pwl(points)
+
+
+def out_pwl(vcm, vref1):
+    """The output line: up by Vref1 - Vcm at tick 9 of each Vref1 half, back at the next reset."""
+    points = [(0.0, vcm)]
+    for half in range(0, HALVES, 2):
+        rise = half_start(half) + 9 * TICK
+        fall = half_start(half + 1) + 1 * TICK
+        points += [(rise, vcm), (rise + OUT_RISE, vref1), (fall, vref1), (fall + OUT_FALL, vcm)]
+    return _pwl(points)
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def stop_time():
+    return half_start(HALVES)
+
+
+def windows():
+    return [(half_start(half) + WINDOW_START_TICK * TICK, half_start(half + 1) - WINDOW_END_LEAD)
+            for half in range(HALVES)]
+
+
+def deck_text(run, cells, units):
+    high = run["vdd"]
+    sources = []
+    for name in SELECTS + PHASES:
+        sources.append(f"v{name} {name}_source 0 {pulse_pwl(high_intervals()[name], high)}")
+    drivers = [f"x{name}_buf {name}_source 0 0 vccd vccd {name} sky130_fd_sc_hd__buf_2" for name in SELECTS]
+    drivers += [f"x{name}_buf {name}_source 0 0 vccd vccd {name} sky130_fd_sc_hd__buf_4" for name in PHASES]
+    measures = []
+    for half, (begin, end) in enumerate(windows()):
+        measures.append(f"meas tran flow_{half} integ i(vsum_source) from={begin:.6e} to={end:.6e}")
+        measures.append(f"let charge_{half} = -flow_{half}")
+        measures.append(f"print charge_{half}")
+    for unit, path in enumerate(units):
+        measures.append(f"let capacitance_{unit} = @c.xdut.{path}.c1[capacitance]")
+        measures.append(f"print capacitance_{unit}")
+    newline = "\n"
+    return f"""lifecap_array charge per unit at {run['corner']}
+.include {run['header']}
+.include {run['netlist']}
+.include {cells}
+
+* supplies and references, with pad, esd and trace on the bench-fed pins
+vccd vccd 0 {{vdd}}
+vref1_source vref1_bench 0 {{vref1}}
+rvref1 vref1_bench vref1 100
+cvref1_pad vref1 0 5p
+vcm_source vcm_bench 0 {{vcm}}
+rvcm vcm_bench vcm 100
+cvcm_pad vcm 0 5p
+
+* summing net held at vcm, the charge into it is the figure
+vsum_source sum_bench 0 {{vcm}}
+rsum sum_bench sum 100
+
+* output line as the amplifier moves it
+vout_source out_bench 0 {out_pwl(run['vcm'], run['vref1'])}
+rout out_bench out 100
+
+* phases through the sequencer's output drivers
+{newline.join(sources)}
+{newline.join(drivers)}
+
+xdut vccd 0 vcm vref1 sum out {' '.join(SELECTS)} {' '.join(PHASES)} lifecap_array
+
+.control
+set num_threads=1
+set numdgt=12
+save i(vsum_source)
+tran 5n {stop_time():.6e}
+{newline.join(measures)}
+.endc
+.end
+"""
+
+
+def parse_output(text):
+    """Charges of every half and read-back capacitances of every unit, from the run's output."""
+    values = {"charge": {}, "capacitance": {}}
+    counts = {"charge": HALVES, "capacitance": array_nets.UNITS}
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not re.match(r"^(charge|capacitance)_\d", stripped):
+            continue
+        match = _LINE.match(stripped)
+        if not match:
+            raise ChargeError(f"line {number}: unreadable: {stripped}")
+        kind, index, value = match.group(1), int(match.group(2)), match.group(3)
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ChargeError(f"line {number}: not a number: {value}") from None
+        if number_value != number_value or abs(number_value) == float("inf"):
+            raise ChargeError(f"line {number}: {kind} {index} is {value}")
+        if index >= counts[kind]:
+            raise ChargeError(f"line {number}: {kind} {index} out of range")
+        if index in values[kind]:
+            raise ChargeError(f"line {number}: {kind} {index} given twice")
+        values[kind][index] = number_value
+    for kind, count in counts.items():
+        missing = [str(index) for index in range(count) if index not in values[kind]]
+        if missing:
+            raise ChargeError(f"no {kind} for " + ", ".join(missing))
+    charges = [values["charge"][index] for index in range(HALVES)]
+    capacitances = [values["capacitance"][index] for index in range(array_nets.UNITS)]
+    if min(capacitances) <= 0:
+        raise ChargeError("a read-back capacitance is not positive")
+    return charges, capacitances
+
+
+def unit_charges(charges):
+    """Each unit's CDS charge with the blank pair's taken out."""
+    cds = [charges[2 * pair] - charges[2 * pair + 1] for pair in range(PAIRS)]
+    return [cds[unit + 1] - cds[0] for unit in range(array_nets.UNITS)], cds[0]
+
+
+def charge_errors(charges, capacitances, step):
+    """Per-unit Qn/<Q> - Cn/<C>, in %, after the check that every unit moved about Cn step."""
+    units, blank = unit_charges(charges)
+    for unit, (charge, capacitance) in enumerate(zip(units, capacitances)):
+        expected = capacitance * step
+        if abs(charge / expected - 1) > CHARGE_TOLERANCE:
+            raise ChargeError(f"unit {unit} moved {charge:.4e} C where about {expected:.4e} C was expected")
+    mean_charge = sum(units) / len(units)
+    mean_capacitance = sum(capacitances) / len(capacitances)
+    errors = [100 * (charge / mean_charge - capacitance / mean_capacitance)
+              for charge, capacitance in zip(units, capacitances)]
+    return errors, units, blank
+
+
+def worst(errors):
+    unit = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    return unit, abs(errors[unit])
+
+
+def report(charges, capacitances, step):
+    errors, units, blank = charge_errors(charges, capacitances, step)
+    unit, error = worst(errors)
+    mean_charge = sum(units) / len(units)
+    mean_capacitance = sum(capacitances) / len(capacitances)
+    lines = [f"unit {index}: charge {1e15 * charge:.6f} fC, capacitance {1e15 * capacitance:.6f} fF, "
+             f"error {errors[index]:+.6f} %"
+             for index, (charge, capacitance) in enumerate(zip(units, capacitances))]
+    lines += [
+        f"blank_pair_charge_fc = {1e15 * abs(blank):.6f}",
+        f"unit_charge_mean_fc = {1e15 * mean_charge:.6f}",
+        f"charge_gain = {mean_charge / (mean_capacitance * step):.8f}",
+        f"worst_unit = {unit}",
+        f"charge_error_pct = {error:.6f}",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        run = bench.environment()
+        netlist_text = open(run["netlist"]).read()
+        units = array_nets.unit_capacitors(netlist_text)
+        cells = run["dir"] / "array_charge_cells.spice"
+        used = "sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4"
+        cells.write_text(bench.kit_cells(used, bench.defined_subcircuits(netlist_text)) or "* no cells missing\n")
+        (run["dir"] / "array_charge.sp").write_text(deck_text(run, cells, units))
+        output = bench.run_ngspice(run["dir"], "array_charge.sp")
+        charges, capacitances = parse_output(output)
+        print(report(charges, capacitances, run["vref1"] - run["vcm"]))
+    except (bench.BenchError, array_nets.NetlistError, ChargeError, OSError) as error:
+        print(f"array_charge: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
