@@ -10,6 +10,11 @@ rvref1 vref1_bench vref1 100
 vcm_source vcm_bench 0 {vcm}
 rvcm vcm_bench vcm 100
 
+* pad, esd and trace on every bench-fed pin
+cibias_pad ibias_pin 0 5p
+cvref1_pad vref1 0 5p
+cvcm_pad vcm 0 5p
+
 * tester pin
 rpin pin_out pin 1k
 cpin pin 0 20p
@@ -30,64 +35,75 @@ xtop vdda vccd 0 ibias_pin vref1 vcm pin_out pd sel0 sel1 sel2 sel3 sel4 sel5 se
 + sel10 sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm lifecap_top
 vmid mid 0 {vdd/2}
 
-* power-down under reset for 1 us, wake at 1 us, test mode from 5.6 us, strobes every 1.5 us
+* 20 us of power-down under reset, wake at 20.5 us, test mode from 25.1 us, strobes every 1.5 us
 ibias vdda ibias_pin 10u
-vrst rst_source 0 pwl(0 0 50n 0 51n {vdd})
-vwake wake_source 0 pwl(0 0 1u 0 1.001u {vdd})
-vtm tm_source 0 pwl(0 0 5.6u 0 5.601u {vdd})
-vstrobe strobe_source 0 pwl(0 0 7.5u 0 7.501u {vdd} 7.65u {vdd} 7.651u 0
-+ 9u 0 9.001u {vdd} 9.15u {vdd} 9.151u 0
-+ 10.5u 0 10.501u {vdd} 10.65u {vdd} 10.651u 0
-+ 12u 0 12.001u {vdd} 12.15u {vdd} 12.151u 0
-+ 13.5u 0 13.501u {vdd} 13.65u {vdd} 13.651u 0)
+vrst rst_source 0 pwl(0 0 20u 0 20.001u {vdd})
+vwake wake_source 0 pwl(0 0 20.5u 0 20.501u {vdd})
+vtm tm_source 0 pwl(0 0 25.1u 0 25.101u {vdd})
+vstrobe strobe_source 0 pwl(0 0 27u 0 27.001u {vdd} 27.15u {vdd} 27.151u 0
++ 28.5u 0 28.501u {vdd} 28.65u {vdd} 28.651u 0
++ 30u 0 30.001u {vdd} 30.15u {vdd} 30.151u 0
++ 31.5u 0 31.501u {vdd} 31.65u {vdd} 31.651u 0
++ 33u 0 33.001u {vdd} 33.15u {vdd} 33.151u 0)
 
 .control
 set num_threads=1
-save v(pin) v(valid) v(frame) v(mid)
-tran 10n 13.6u
+save v(pin) v(valid) v(frame) v(mid) v(ibias_pin) v(xtop.ota_bias) v(xtop.buffer_bias) v(xtop.ota_out)
++ v(xtop.sum) v(pin_out)
+tran 10n 33.1u
 
-* field scan: ends of the first four halves
+* power-down levels at its end, and their drift over its last 10 us
+meas tran pd_ibias_v find v(ibias_pin) at=19.9u
+meas tran pd_ota_bias_v find v(xtop.ota_bias) at=19.9u
+meas tran pd_buffer_bias_v find v(xtop.buffer_bias) at=19.9u
+meas tran pd_ota_out_v find v(xtop.ota_out) at=19.9u
+meas tran pd_sum_v find v(xtop.sum) at=19.9u
+meas tran pd_pin_v find v(pin) at=19.9u
+meas tran early_ibias find v(ibias_pin) at=9.9u
+meas tran early_ota_bias find v(xtop.ota_bias) at=9.9u
+meas tran early_buffer_bias find v(xtop.buffer_bias) at=9.9u
+meas tran early_ota_out find v(xtop.ota_out) at=9.9u
+meas tran early_sum find v(xtop.sum) at=9.9u
+meas tran early_pin find v(pin) at=9.9u
+let drift = vector(6)
+let drift[0] = abs(pd_ibias_v - early_ibias)
+let drift[1] = abs(pd_ota_bias_v - early_ota_bias)
+let drift[2] = abs(pd_buffer_bias_v - early_buffer_bias)
+let drift[3] = abs(pd_ota_out_v - early_ota_out)
+let drift[4] = abs(pd_sum_v - early_sum)
+let drift[5] = abs(pd_pin_v - early_pin)
+let pd_drift_mv = 1e3 * vecmax(drift)
+echo "pd_drift_mv = $&pd_drift_mv"
+
+* field scan: ends of the first two halves
 meas tran field_end0 when v(valid)=v(mid) fall=1
 meas tran field_end1 when v(valid)=v(mid) fall=2
-meas tran field_end2 when v(valid)=v(mid) fall=3
-meas tran field_end3 when v(valid)=v(mid) fall=4
 let at0 = field_end0 - 2n
 let at1 = field_end1 - 2n
-let at2 = field_end2 - 2n
-let at3 = field_end3 - 2n
 meas tran field0 find v(pin) at=$&at0
 meas tran field1 find v(pin) at=$&at1
-meas tran field2 find v(pin) at=$&at2
-meas tran field3 find v(pin) at=$&at3
 
 * test mode repeat, held output read just before the next strobe
-meas tran repeat0 find v(pin) at=8.98u
-meas tran repeat1 find v(pin) at=10.48u
-meas tran repeat2 find v(pin) at=11.98u
-meas tran repeat3 find v(pin) at=13.48u
-meas tran frame_repeat find v(frame) at=8.98u
+meas tran repeat0 find v(pin) at=28.48u
+meas tran repeat1 find v(pin) at=29.98u
+meas tran frame_repeat find v(frame) at=28.48u
 
-let vn_field0 = field0 - field1
-let vn_field1 = field2 - field3
-let vn_repeat0 = repeat0 - repeat1
-let vn_repeat1 = repeat2 - repeat3
-let miss0_uv = 1e6 * abs(vn_field0 - vn_repeat0)
-let miss1_uv = 1e6 * abs(vn_field1 - vn_repeat1)
-echo "first_pair_vn_v = $&vn_field0"
-echo "first_pair_miss_uv = $&miss0_uv"
-echo "second_pair_miss_uv = $&miss1_uv"
+let vn_field = field0 - field1
+let vn_repeat = repeat0 - repeat1
+let miss_uv = 1e6 * abs(vn_field - vn_repeat)
+echo "first_pair_vn_v = $&vn_field"
+echo "repeat_pair_vn_v = $&vn_repeat"
+echo "first_pair_miss_uv = $&miss_uv"
 
-* a pair counts once it lies within 60 uV of its repeat
-if miss0_uv < 60
-  let wakeup_us = 1e6 * (field_end1 - 1u)
+* the first pair counts only if both vn lie within 0.3 V +- 5 % and it agrees with its repeat
+let field_good = (vn_field gt 0.285) * (vn_field lt 0.315)
+let repeat_good = (vn_repeat gt 0.285) * (vn_repeat lt 0.315)
+let pair_good = field_good * repeat_good * (miss_uv lt 60)
+if pair_good > 0.5
+  let wakeup_us = 1e6 * (field_end1 - 20.5u)
   echo "wakeup_us = $&wakeup_us"
 else
-  if miss1_uv < 60
-    let wakeup_us = 1e6 * (field_end3 - 1u)
-    echo "wakeup_us = $&wakeup_us"
-  else
-    echo "no pair of the first two agrees with its repeat, so no wake-up time is printed"
-  end
+  echo "the first pair is off 0.3 V or misses its repeat, so no wake-up time is printed"
 end
 .endc
 .end
