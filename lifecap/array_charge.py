@@ -21,11 +21,13 @@ WINDOW_START_TICK = 6.5
 WINDOW_END_LEAD = 2e-9
 # a unit whose charge is this far from Cn (Vref1 - Vcm) was not measured, whatever its ratio
 CHARGE_TOLERANCE = 0.05
+METER_CAPACITANCE = 10e-12
+METER_FILE = "array_charge_meter.txt"
 
 PHASES = ("reset", "sample", "sample_wide", "hold", "ref_vref1", "ref_vcm")
 SELECTS = tuple(f"sel{unit}" for unit in range(array_nets.UNITS))
 
-_LINE = re.compile(r"^\s*(charge|capacitance)_(\d+)\s*=\s*(\S+)\s*$")
+_LINE = re.compile(r"^\s*capacitance_(\d+)\s*=\s*(\S+)\s*$")
 
 
 class ChargeError(ValueError):
@@ -39,6 +41,7 @@ def half_start(half):
 def high_intervals():
     """Each control's high intervals in seconds, at the sequencer's ticks."""
     intervals = {name: [] for name in SELECTS + PHASES}
+    intervals["reset"].append((0.0, half_start(0)))
     for half in range(HALVES):
         start = half_start(half)
         pair, second = divmod(half, 2)
@@ -69,7 +72,11 @@ def _merged(spans):
 def pulse_pwl(spans, high):
     points = [(0.0, 0.0)]
     for begin, end in spans:
-        points += [(begin, 0.0), (begin + EDGE, high), (end, high), (end + EDGE, 0.0)]
+        if begin == 0.0:
+            points = [(0.0, high)]
+        else:
+            points += [(begin, 0.0), (begin + EDGE, high)]
+        points += [(end, high), (end + EDGE, 0.0)]
     return _pwl(points)
 
 
@@ -104,10 +111,6 @@ def deck_text(run, cells, units):
     drivers = [f"x{name}_buf {name}_source 0 0 vccd vccd {name} sky130_fd_sc_hd__buf_2" for name in SELECTS]
     drivers += [f"x{name}_buf {name}_source 0 0 vccd vccd {name} sky130_fd_sc_hd__buf_4" for name in PHASES]
     measures = []
-    for half, (begin, end) in enumerate(windows()):
-        measures.append(f"meas tran flow_{half} integ i(vsum_source) from={begin:.6e} to={end:.6e}")
-        measures.append(f"let charge_{half} = -flow_{half}")
-        measures.append(f"print charge_{half}")
     for unit, path in enumerate(units):
         measures.append(f"let capacitance_{unit} = @c.xdut.{path}.c1[capacitance]")
         measures.append(f"print capacitance_{unit}")
@@ -126,9 +129,13 @@ vcm_source vcm_bench 0 {{vcm}}
 rvcm vcm_bench vcm 100
 cvcm_pad vcm 0 5p
 
-* summing net held at vcm, the charge into it is the figure
-vsum_source sum_bench 0 {{vcm}}
-rsum sum_bench sum 100
+* charge meter: an ideal integrator holds the summing net at vcm and keeps the charge it gives
+* the net on cmeter. It is read as a node voltage, because a source current integrated after the
+* run loses charge at every first-order step that follows a breakpoint. The net has its dc path
+* through the feedback reset, which is closed at the operating point.
+vmeter_level meter_level 0 {{vcm}}
+emeter meter 0 meter_level sum 1e6
+cmeter sum meter {METER_CAPACITANCE:.3e}
 
 * output line as the amplifier moves it
 vout_source out_bench 0 {out_pwl(run['vcm'], run['vref1'])}
@@ -143,46 +150,85 @@ xdut vccd 0 vcm vref1 sum out {' '.join(SELECTS)} {' '.join(PHASES)} lifecap_arr
 .control
 set num_threads=1
 set numdgt=12
-save i(vsum_source)
+save v(meter) v(sum)
 tran 5n {stop_time():.6e}
+set wr_singlescale
+wrdata {METER_FILE} v(meter) v(sum)
 {newline.join(measures)}
 .endc
 .end
 """
 
 
-def parse_output(text):
-    """Charges of every half and read-back capacitances of every unit, from the run's output."""
-    values = {"charge": {}, "capacitance": {}}
-    counts = {"charge": HALVES, "capacitance": array_nets.UNITS}
+def parse_capacitances(text):
+    """Read-back capacitance of every unit, from the run's output."""
+    values = {}
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
-        if not re.match(r"^(charge|capacitance)_\d", stripped):
+        if not stripped.startswith("capacitance_"):
             continue
         match = _LINE.match(stripped)
         if not match:
             raise ChargeError(f"line {number}: unreadable: {stripped}")
-        kind, index, value = match.group(1), int(match.group(2)), match.group(3)
+        index = int(match.group(1))
         try:
-            number_value = float(value)
+            value = float(match.group(2))
         except ValueError:
-            raise ChargeError(f"line {number}: not a number: {value}") from None
-        if number_value != number_value or abs(number_value) == float("inf"):
-            raise ChargeError(f"line {number}: {kind} {index} is {value}")
-        if index >= counts[kind]:
-            raise ChargeError(f"line {number}: {kind} {index} out of range")
-        if index in values[kind]:
-            raise ChargeError(f"line {number}: {kind} {index} given twice")
-        values[kind][index] = number_value
-    for kind, count in counts.items():
-        missing = [str(index) for index in range(count) if index not in values[kind]]
-        if missing:
-            raise ChargeError(f"no {kind} for " + ", ".join(missing))
-    charges = [values["charge"][index] for index in range(HALVES)]
-    capacitances = [values["capacitance"][index] for index in range(array_nets.UNITS)]
-    if min(capacitances) <= 0:
-        raise ChargeError("a read-back capacitance is not positive")
-    return charges, capacitances
+            raise ChargeError(f"line {number}: not a number: {match.group(2)}") from None
+        if value != value or value in (float("inf"), float("-inf")) or value <= 0:
+            raise ChargeError(f"line {number}: capacitance {index} is {match.group(2)}")
+        if index >= array_nets.UNITS:
+            raise ChargeError(f"line {number}: capacitance {index} out of range")
+        if index in values:
+            raise ChargeError(f"line {number}: capacitance {index} given twice")
+        values[index] = value
+    missing = [str(index) for index in range(array_nets.UNITS) if index not in values]
+    if missing:
+        raise ChargeError("no capacitance for " + ", ".join(missing))
+    return [values[index] for index in range(array_nets.UNITS)]
+
+
+def parse_meter(text):
+    """Time, meter and summing-net columns of the meter file."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ChargeError(f"meter line {number}: not a number: {line.strip()}") from None
+        if len(values) != 3 or any(value != value for value in values):
+            raise ChargeError(f"meter line {number}: expected time, meter and sum: {line.strip()}")
+        if rows and values[0] < rows[-1][0]:
+            raise ChargeError(f"meter line {number}: time runs backwards")
+        rows.append(values)
+    if len(rows) < 2:
+        raise ChargeError("the meter file holds no waveform")
+    return rows
+
+
+def _level_at(rows, when):
+    """Charge on the meter, in C, at a time between two rows."""
+    if not rows[0][0] <= when <= rows[-1][0]:
+        raise ChargeError(f"the meter waveform does not reach {when:.4e} s")
+    low, high = 0, len(rows) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if rows[middle][0] <= when:
+            low = middle
+        else:
+            high = middle
+    (t0, meter0, sum0), (t1, meter1, sum1) = rows[low], rows[high]
+    share = (when - t0) / (t1 - t0) if t1 > t0 else 0.0
+    level0, level1 = meter0 - sum0, meter1 - sum1
+    return METER_CAPACITANCE * (level0 + share * (level1 - level0))
+
+
+def half_charges(rows, spans):
+    """Charge that the meter gives the summing net in each window."""
+    return [_level_at(rows, end) - _level_at(rows, begin) for begin, end in spans]
 
 
 def unit_charges(charges):
@@ -238,7 +284,8 @@ def main():
         cells.write_text(bench.kit_cells(used, bench.defined_subcircuits(netlist_text)) or "* no cells missing\n")
         (run["dir"] / "array_charge.sp").write_text(deck_text(run, cells, units))
         output = bench.run_ngspice(run["dir"], "array_charge.sp")
-        charges, capacitances = parse_output(output)
+        capacitances = parse_capacitances(output)
+        charges = half_charges(parse_meter((run["dir"] / METER_FILE).read_text()), windows())
         print(report(charges, capacitances, run["vref1"] - run["vcm"]))
     except (bench.BenchError, array_nets.NetlistError, ChargeError, OSError) as error:
         print(f"array_charge: {error}", file=sys.stderr)
