@@ -20,7 +20,9 @@ rpin pin_out pin 1k
 cpin pin 0 20p
 
 * tester controls, 1 ns edges behind 50 ohm
-vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+* The clock starts 0.5 us before reset is released. Under reset it reaches only the sequencer's
+* input bridge, and its edges would double the run time of the power-down.
+vclk clk_source 0 pulse(0 {vdd} 19.5u 1n 1n 30.25n 62.5n)
 rclk clk_source clk 50
 cclk clk 0 20f
 rrst rst_source rst_n 50
