@@ -6,6 +6,7 @@ vpdb pd_b 0 {vdd}
 
 * bias block fed by the bench current, its ota output into a resistor
 ibench vdda bench 10u
+cbench_pad bench 0 5p
 xbias vdda 0 bench pd pd_b iota ibias lifecap_bias
 rota vdda iota 30k
 
@@ -19,6 +20,7 @@ xdut vdda 0 in out ibias pd pd_b lifecap_buffer
 * open-loop copy for the phase margin, same bias and load
 xbias_open vdda 0 bench_open pd pd_b iota_open ibias_open lifecap_bias
 ibench_open vdda bench_open 10u
+cbench_open_pad bench_open 0 5p
 rota_open vdda iota_open 30k
 vopen_level open_source 0 dc {vcm}
 ropen_source open_source open_in 10k

@@ -11,6 +11,11 @@ ibench vdda ibias 10u
 .csparam level_high = {vdd}
 .csparam step_high = {vref1-vcm}
 
+* pad, esd and trace on every bench-fed pin
+cibias_pad ibias 0 5p
+cvref1_pad vref1 0 5p
+cvcm_pad vcm 0 5p
+
 * power-down released
 vpd pd_source 0 0
 rpd pd_source pd 100

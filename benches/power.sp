@@ -10,6 +10,11 @@ rvref1 vref1_bench vref1 100
 vcm_source vcm_bench 0 {vcm}
 rvcm vcm_bench vcm 100
 
+* pad, esd and trace on every bench-fed pin
+cibias_pad ibias_pin 0 5p
+cvref1_pad vref1 0 5p
+cvcm_pad vcm 0 5p
+
 * tester pin
 rpin pin_out pin 1k
 cpin pin 0 20p
