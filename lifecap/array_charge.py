@@ -117,6 +117,9 @@ def deck_text(run, cells, units):
     newline = "\n"
     return f"""lifecap_array charge per unit at {run['corner']}
 .include {run['header']}
+* trapezoidal steps left the bottom plate's return at tick 9 of the vcm half 0.1 fC apart from
+* unit to unit on the extracted array, and gear at the same tolerance does not
+.options method=gear
 .include {run['netlist']}
 .include {cells}
 
