@@ -117,9 +117,10 @@ def deck_text(run, cells, units):
     newline = "\n"
     return f"""lifecap_array charge per unit at {run['corner']}
 .include {run['header']}
-* trapezoidal steps left the bottom plate's return at tick 9 of the vcm half 0.1 fC apart from
-* unit to unit on the extracted array, and gear at the same tolerance does not
-.options method=gear
+* On the extracted array the trapezoidal rule left 0.1 fC between units at tick 9 of the vcm
+* half, and gear at reltol 1e-4 still scattered them by 0.01 fC, a third of the row. Gear at
+* 1e-5 brings the scatter under 0.003 fC.
+.options method=gear reltol=1e-5
 .include {run['netlist']}
 .include {cells}
 

@@ -17,8 +17,44 @@ across that capacitor, from a waveform written at full precision (``wrdata`` wit
 so the result is a difference of two states and not an integral taken after the run. The net
 has its DC path through the feedback reset, which is closed at the operating point.
 
-With the meter, the same schematic run read 0.00013 % at reltol = 1e-4 and 0.00070 % at
-reltol = 5e-5 (``signoff sim signoff/lifecap_array.toml array_charge --corner tt``, the second
-from a copy of the configuration with the tighter tolerance), and the mean charge came to
-1.00001 times <C> (Vref1 - Vcm). Both are well under the row's 0.005 %, and the spread between
-the two tolerances bounds the simulator's share.
+With the meter and the trapezoidal rule still in use, the same schematic run read 0.00013 % at
+reltol = 1e-4 and 0.00070 % at reltol = 5e-5 (``signoff sim signoff/lifecap_array.toml
+array_charge --corner tt``, the second from a copy of the configuration with the tighter
+tolerance), and the mean charge came to 1.00002 times <C> (Vref1 - Vcm).
+
+Tolerance on the extracted array
+--------------------------------
+
+The extracted array (layout commit c9149c2 merged into a throw-away copy of this branch) needed
+tighter integration than the schematic. The runs below are at tt. The scatter is each unit's CDS
+charge against the mean of the units, over the first ten units in the shorter runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - Worst unit error
+     - Scatter of the units
+   * - trapezoidal, reltol 1e-4
+     - 0.031 %
+     - units 2 and 9 0.1 fC high, from the Vcm half's tick 9
+   * - gear, reltol 1e-4
+     - 0.0031 %
+     - unit 9 +0.0096 fC, the others within 0.003 fC
+   * - gear, reltol 5e-5
+     - 0.0047 %
+     - unit 8 +0.014 fC, unit 9 +0.003 fC
+   * - gear, reltol 1e-4, chgtol 1e-17
+     - 0.0044 %
+     - unit 8 +0.013 fC, three times the time points
+   * - gear, reltol 1e-5
+     - 0.0041 %
+     - unit 8 +0.012 fC, the others within 0.0034 fC
+   * - gear, reltol 5e-6
+     - 0.0043 %
+     - unit 8 +0.013 fC, the others within 0.0026 fC
+
+At reltol 1e-4 the scatter moved from unit to unit with the tolerance, so it was the
+simulator's. From 1e-5 down it stays on unit 8 and moves by at most 0.0016 fC (0.0005 %), so the
+testbench runs gear at reltol 1e-5 and the 0.013 fC of unit 8, next to the feedback site, is taken
+as the layout's. A full run at 1e-5 took 6 min 34 s of CPU time at tt against 3 min 23 s at 1e-4.
