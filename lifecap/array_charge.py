@@ -41,6 +41,7 @@ def half_start(half):
 def high_intervals():
     """Each control's high intervals in seconds, at the sequencer's ticks."""
     intervals = {name: [] for name in SELECTS + PHASES}
+    # reset is closed at the operating point, which gives the summing net its dc path
     intervals["reset"].append((0.0, half_start(0)))
     for half in range(HALVES):
         start = half_start(half)
@@ -104,10 +105,8 @@ def windows():
 
 
 def deck_text(run, cells, units):
-    high = run["vdd"]
-    sources = []
-    for name in SELECTS + PHASES:
-        sources.append(f"v{name} {name}_source 0 {pulse_pwl(high_intervals()[name], high)}")
+    intervals = high_intervals()
+    sources = [f"v{name} {name}_source 0 {pulse_pwl(intervals[name], run['vdd'])}" for name in SELECTS + PHASES]
     drivers = [f"x{name}_buf {name}_source 0 0 vccd vccd {name} sky130_fd_sc_hd__buf_2" for name in SELECTS]
     drivers += [f"x{name}_buf {name}_source 0 0 vccd vccd {name} sky130_fd_sc_hd__buf_4" for name in PHASES]
     measures = []
@@ -117,9 +116,9 @@ def deck_text(run, cells, units):
     newline = "\n"
     return f"""lifecap_array charge per unit at {run['corner']}
 .include {run['header']}
-* On the extracted array the trapezoidal rule left 0.1 fC between units at tick 9 of the vcm
-* half, and gear at reltol 1e-4 still scattered them by 0.01 fC, a third of the row. Gear at
-* 1e-5 brings the scatter under 0.003 fC.
+* On the extracted array the trapezoidal rule scattered the units by 0.1 fC, and gear at reltol
+* 1e-4 by 0.01 fC, two thirds of the row. At 1e-5 no unit moves by more than 0.002 fC against a
+* run at half that tolerance.
 .options method=gear reltol=1e-5
 .include {run['netlist']}
 .include {cells}
@@ -153,7 +152,7 @@ xdut vccd 0 vcm vref1 sum out {' '.join(SELECTS)} {' '.join(PHASES)} lifecap_arr
 
 .control
 set num_threads=1
-set numdgt=12
+set numdgt=15
 save v(meter) v(sum)
 tran 5n {stop_time():.6e}
 set wr_singlescale
