@@ -17,16 +17,17 @@ across that capacitor, from a waveform written at full precision (``wrdata`` wit
 so the result is a difference of two states and not an integral taken after the run. The net
 has its DC path through the feedback reset, which is closed at the operating point.
 
-With the meter and the trapezoidal rule still in use, the same schematic run read 0.00013 % at
-reltol = 1e-4 and 0.00070 % at reltol = 5e-5 (``signoff sim signoff/lifecap_array.toml
-array_charge --corner tt``, the second from a copy of the configuration with the tighter
-tolerance), and the mean charge came to 1.00002 times <C> (Vref1 - Vcm).
+With the meter and the trapezoidal rule still in use (commit c9ce8f8), the same schematic run
+read 0.00013 % at reltol = 1e-4 and 0.00070 % at reltol = 5e-5
+(``signoff sim signoff/lifecap_array.toml array_charge --corner tt``, the second from a copy of
+the configuration with the tighter tolerance), and the mean charge came to 1.00002 times
+<C> (Vref1 - Vcm).
 
 Tolerance on the extracted array
 --------------------------------
 
-The extracted array (layout commit c9149c2 merged into a throw-away copy of this branch) needed
-tighter integration than the schematic. The runs below are at tt. The scatter is each unit's CDS
+The extracted array (layout commit c9149c2 merged into a throw-away copy of this branch at
+commits dc5c46d to 5ed8159) needed tighter integration than the schematic. The runs below are at tt. The scatter is each unit's CDS
 charge against the mean of the units, over the first ten units in the shorter runs.
 
 .. list-table::
@@ -58,3 +59,8 @@ At reltol 1e-4 the scatter moved from unit to unit with the tolerance, so it was
 simulator's. From 1e-5 down it stays on unit 8 and moves by at most 0.0016 fC (0.0005 %), so the
 testbench runs gear at reltol 1e-5 and the 0.013 fC of unit 8, next to the feedback site, is taken
 as the layout's. A full run at 1e-5 took 6 min 34 s of CPU time at tt against 3 min 23 s at 1e-4.
+
+At the final setting (commit 5ed8159) the schematic read 0.00031 % at tt, 0.00046 % at ss and
+0.00044 % at ff. The extracted array of layout commit c9149c2 read 0.0041 % at tt, 0.044 % at ss
+and 0.015 % at ff, each time on unit 8, which misses the row at ss and ff. A copy with the layout's
+planted fault (one top-plate strap beside the output line) read 0.107 % at tt, on unit 5.

@@ -10,5 +10,7 @@ device by its path in the schematic, which the extracted array does not keep.
 The testbench is now a command (lifecap/droop.py) that finds every MOS drain or source on the
 nets sum and top0 in the netlist that signoff hands it, schematic or extracted, and writes the
 junction sum into its deck. The list has 38 entries on the schematic and on the extracted array.
-At ff, 85 C (``signoff sim signoff/lifecapmonitor.toml droop --corner ff``) the droop read 12 uV
-and the island's junctions 0.49 pA.
+On the schematic at commit e452c37, ff and 85 C
+(``signoff sim signoff/lifecapmonitor.toml droop --corner ff``), the droop read 12 uV and the
+island's junctions 0.49 pA. The extracted array of layout commit c9149c2, merged into a copy of
+this branch, read 11 uV and 0.49 pA.

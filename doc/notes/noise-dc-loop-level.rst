@@ -13,7 +13,8 @@ operating point before each hold run prints the output level beside its noise fi
 (hold_low_ota_out_v, hold_high_ota_out_v), and the project row noise_high_level requires the
 high level to lie within 10 mV of Vcm + 0.3 V.
 
-At tt, 85 C (``signoff sim signoff/lifecapmonitor.toml noise --corner tt --samples 0``) the two
+On the schematic at commit ca8ca0d, tt and 85 C
+(``signoff sim signoff/lifecapmonitor.toml noise --corner tt --samples 0``), the two
 levels read 0.900 V and 1.200 V, the high level 0.033 mV off its target, and the noise per CDS
 result 182.6 uV (hold runs 87.1 and 87.1 uV). A copy of the testbench with the source turned
 back read 0.600 V and 600 mV off, which the new row fails.

@@ -14,12 +14,12 @@ printed only when the first pair and its repeat both lie within 0.3 V +- 5 % and
 60 uV, and the first pair's miss is printed beside it. Every bench-fed pin carries 5 pF.
 
 The tester clock starts 0.5 us before reset is released. Under reset it reaches only the
-sequencer's input bridge, and with its edges the run took 6 min 33 s of CPU time at tt against
-3 min 54 s without. Every power-down level was the same to the printed digits, the figure moved
-by 0.1 ns, and the first pair's miss went from 3.2 uV to 1.1 uV.
+sequencer's input bridge, and with its edges (commit 840f58e) the run took 6 min 33 s of CPU time
+at tt against 3 min 54 s without. Every power-down level was the same to the printed digits, the
+figure moved by 0.1 ns, and the first pair's miss went from 3.2 uV to 1.1 uV.
 
-At tt the power-down levels drifted by 0.094 mV over the last 10 us and the wake-up read
-2.626 us, with the first pair 1.1 uV off its repeat (``signoff sim signoff/lifecapmonitor.toml
-wakeup --corner tt --samples 0``). With the first bias block, which grounds the ibias pin in
-power-down, the same testbench printed no figure, because the first pair missed its repeat by
-114.8 uV.
+On the schematic at commit 0d1d7c6 and tt, the power-down levels drifted by 0.094 mV over the
+last 10 us and the wake-up read 2.626 us, with the first pair 1.1 uV off its repeat
+(``signoff sim signoff/lifecapmonitor.toml wakeup --corner tt --samples 0``). With the first bias
+block, which grounds the ibias pin in power-down, the same testbench printed no figure, because
+the first pair missed its repeat by 114.8 uV.
