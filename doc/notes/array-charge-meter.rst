@@ -64,3 +64,9 @@ At the final setting (commit 5ed8159) the schematic read 0.00031 % at tt, 0.0004
 0.00044 % at ff. The extracted array of layout commit c9149c2 read 0.0041 % at tt, 0.044 % at ss
 and 0.015 % at ff, each time on unit 8, which misses the row at ss and ff. A copy with the layout's
 planted fault (one top-plate strap beside the output line) read 0.107 % at tt, on unit 5.
+
+Unit 8's bottom plate is the only one with coupling to the reset line (0.43 fF in that
+extraction), which falls at the tick where the top plate is isolated. The ss deck of that run,
+run again by plain ngspice with only this capacitor taken out of the netlist, read 0.0016 % on
+unit 8, and with the 0.4 fF to ref_vcm, ref_vref1 and vref1 taken out instead it still read
+0.044 %.
