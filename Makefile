@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/lifecapmonitor.toml
 CORNER ?= tt
+TOLERANCE_CORNER ?= ff
+SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
-.PHONY: all rtl tools test test-python test-sequencer scan plots signoff clean
+.PHONY: all rtl tools test test-python test-sequencer scan tolerance plots signoff clean
 
 all: rtl
 
@@ -29,14 +31,21 @@ test-sequencer: build/rtl/lifecap_sequencer_tb.vvp
 test-python: tools
 	$(PYTHON) -m pytest -q tests
 
-# field scan on transistors, one corner without mismatch
+# field scan on transistors, one corner without mismatch; signoff keeps the scan's own print in its log
 scan: tools rtl
-	$(PYTHON) -m lifecap.scan --corner $(CORNER)
+	signoff sim $(CONFIG) scan --corner $(CORNER) --samples 0; status=$$?; \
+	cat $(SCAN_RUNS)/$(CORNER)/command.log; \
+	grep -q '^unit_error_pct = ' $(SCAN_RUNS)/$(CORNER)/command.log && exit $$status
+
+# simulator share of the scan at the worst corner: chosen tolerance, half of it, analog clock
+tolerance: tools rtl
+	$(PYTHON) -m lifecap.tolerance --corner $(TOLERANCE_CORNER)
 
 # datasheet plots, generated files committed under doc/plots
 plots: tools rtl
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) -m lifecap.waveform --corner tt
+	signoff sim $(CONFIG) scan --corner tt --samples 0
+	$(PYTHON) -m lifecap.waveform $(SCAN_RUNS)/tt
 
 signoff: all
 	signoff run $(CONFIG)

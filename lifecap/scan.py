@@ -1,7 +1,7 @@
-"""Field scan of the sixteen units on transistors, as a sign-off command bench.
+"""Field scan of the sixteen units on transistors, a sign-off command bench.
 
-Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set, or by hand with
-``python3 -m lifecap.scan --corner tt`` (models from the kit, netlist from cells/).
+signoff runs it (``make scan`` calls ``signoff sim signoff/lifecapmonitor.toml scan``) and gives
+the corner, the models and the netlist through its SIGNOFF_* variables.
 """
 
 import argparse
@@ -17,15 +17,6 @@ from lifecap import capacitance, deviations, record
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LEAF_CELLS = ("lifecap_array", "lifecap_ota", "lifecap_buffer", "lifecap_bias")
-KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-
-# process, supply, temperature, resistor and capacitor corner of each sign-off corner
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical", "typical", "nom"),
-    "ss": ("ss", 1.62, -40, "high", "high", "high"),
-    "ff": ("ff", 1.98, 85, "low", "low", "low"),
-}
 
 TICK = 62.5e-9
 HALVES = 32
@@ -35,10 +26,25 @@ WAKE_RISE = 150e-9
 STOP_TIME = WAKE_RISE + (2 + 8 + HALVES * 16 + 1 + 4) * TICK
 SAMPLE_LEAD = 2e-9
 
+# A 1 ns tester ramp starting on the tick crosses vdd/2 after 0.5 ns, and the input bridge adds
+# 10 ps. The digital clock has its edges at those instants, so both clocks give the same ticks.
+CLOCK_DELAY = 0.51e-9
+MARK_LEAD = 10e-12
+
+# xtrtol is ngspice's trtol for a deck with XSPICE devices (it forces trtol = 1 otherwise), an
+# integer, so its half is rounded down
+TOLERANCES = {
+    "chosen": {"reltol": 1e-3, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "xtrtol": 7},
+    "half": {"reltol": 5e-4, "vntol": 5e-7, "abstol": 5e-13, "chgtol": 5e-15, "xtrtol": 3},
+    "tight": {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "xtrtol": 1},
+}
+CLOCKS = ("digital", "analog")
+
 SELECTS = " ".join(f"sel{unit}" for unit in range(16))
-UNIT_PRINTS = "\n".join(f"print @c.xtop.xarray.xunit{unit}.c1[capacitance]" for unit in range(16))
 PHASES = "reset sample sample_wide hold ref_vref1 ref_vcm"
 RECORD_PROBES = "v(pin) v(valid) v(frame) v(ref_vref1)"
+PLOT_PROBES = ("v(pin)", "v(xtop.ota_out)", "v(reset)", "v(sample)", "v(sample_wide)", "v(hold)",
+               "v(ref_vref1)", "v(ref_vcm)", "v(sel0)", "v(valid)")
 
 
 class ScanError(RuntimeError):
@@ -67,36 +73,6 @@ def sequencer_view(run_dir):
     return view
 
 
-def kit_header(corner):
-    """Model includes for a run outside signoff, the same files that signoff's header names."""
-    if corner not in CORNERS:
-        raise ScanError(f"unknown corner {corner}; known corners are {', '.join(CORNERS)}")
-    process, vdd, temp, res, cap, passive = CORNERS[corner]
-    continuous = KIT_MODELS / "continuous"
-    files = [
-        continuous / f"parameters_fet_{process}.spice",
-        continuous / f"parameters_res_{passive}.spice",
-        continuous / f"parameters_cap_{passive}.spice",
-    ]
-    files += [continuous / f"models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [
-        KIT_MODELS / "corners" / f"{process}.spice",
-        KIT_MODELS / "corners" / process / "specialized_cells.spice",
-        KIT_MODELS / "rescap" / f"res_{res}__cap_{cap}.spice",
-        KIT_MODELS / "rescap" / f"res_{res}__cap_{cap}__lin.spice",
-    ]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise ScanError("kit model files missing: " + ", ".join(missing))
-    lines = [f"* {corner}, {vdd} V, {temp} C"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [f".include {path}" for path in files]
-    lines += [f".temp {temp}", f".param vdd={vdd}", ".param vref1=1.2", ".param vcm=0.9"]
-    return "\n".join(lines) + "\n"
-
-
 def kit_subcircuits(names, defined):
     text = KIT_CELLS.read_text()
     blocks = []
@@ -116,28 +92,69 @@ def used_kit_cells(text):
     return {m.group(1).lower() for m in re.finditer(r"\b(sky130_fd_sc_hd__\w+)", text, re.I)}
 
 
-def deck_text(corner, header, netlist, sequencer, top, stop_time, probes=RECORD_PROBES):
+def clock_edges(stop_time):
+    edges = []
+    for tick in range(int(stop_time / TICK) + 2):
+        edges += [tick * TICK + CLOCK_DELAY, tick * TICK + TICK / 2 + CLOCK_DELAY]
+    return edges
+
+
+def write_clock(run_dir, stop_time):
+    """The digital clock's edges, and a breakpoint source with a corner just before each edge."""
+    edges = clock_edges(stop_time)
+    states = ["0 0s"] + [f"{edge:.6e} {'1s' if index % 2 == 0 else '0s'}" for index, edge in enumerate(edges)]
+    (run_dir / "scan_clock.txt").write_text("\n".join(states) + "\n")
+    words = []
+    for edge in edges:
+        words += [f"{edge - MARK_LEAD:.6e}", "0"]
+    lines = ["+ " + " ".join(words[start:start + 16]) for start in range(0, len(words), 16)]
+    (run_dir / "scan_clock_marks.spice").write_text("vclock_marks clock_marks 0 pwl(0 0\n" + "\n".join(lines) + ")\n")
+
+
+def clock_lines(clock):
+    if clock == "analog":
+        return ("* tester clock, 1 ns edges behind 50 ohm\n"
+                "vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)\n"
+                "rclk clk_source clk 50\n"
+                "cclk clk 0 20f\n"), "clk", "lifecap_sequencer_cosim"
+    # d_cosim cannot take back a step, and XSPICE runs it up to the end of the step being tried.
+    # A breakpoint just before each edge lets the analog solution reach the edge first, so a step
+    # rejected later never asks the co-simulator for an earlier time.
+    return ("* tester clock, 16 MHz, edges where the tester's 1 ns ramp crosses vdd/2\n"
+            "aclock [clock] tester_clock\n"
+            ".model tester_clock d_source input_file=\"scan_clock.txt\"\n"
+            ".include scan_clock_marks.spice\n"), "clock", "lifecap_sequencer_clocked"
+
+
+def simulator_options(tolerance):
+    return " ".join(f"{name}={value:g}" for name, value in TOLERANCES[tolerance].items() if name != "xtrtol")
+
+
+def deck_text(corner, header, netlist, sequencer, top, units, tolerance, clock):
+    options = simulator_options(tolerance)
+    clock_source, clock_node, sequencer_cell = clock_lines(clock)
+    unit_prints = "\n".join(f"print {capacitance.probe(unit.instance)}" for unit in units)
     return f"""lifecap field scan at {corner}
 .include {header}
-* reltol 3e-4 moves each vn by up to 5 uV against 1e-4 and saves a third of the time
-.options reltol=3e-4 trtol=10 vntol=1e-6 abstol=1e-12
+.options {options}
 .include {netlist}
 .include {top}
 .include {sequencer}
 
-* bench supplies and references
+* bench supplies and references, 5 pF of pad, ESD and trace on each fed pin
 vdda vdda 0 {{vdd}}
 vccd vccd 0 {{vdd}}
 ibias vdda ibias_pin 10u
+cibias_pad ibias_pin 0 5p
 vref1_source vref1_bench 0 {{vref1}}
 rvref1 vref1_bench vref1 100
+cvref1_pad vref1 0 5p
 vcm_source vcm_bench 0 {{vcm}}
 rvcm vcm_bench vcm 100
+cvcm_pad vcm 0 5p
 
+{clock_source}
 * tester controls, 1 ns edges behind 50 ohm
-vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 30.25n 62.5n)
-rclk clk_source clk 50
-cclk clk 0 20f
 vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})
 rrst rst_source rst_n 50
 vwake wake_source 0 pwl(0 0 {WAKE_RISE:.4e} 0 {WAKE_RISE + 1e-9:.4e} {{vdd}})
@@ -151,31 +168,35 @@ rstrobe strobe_source strobe 50
 rpin pin_out pin 1k
 cpin pin 0 20p
 
-xsequencer clk rst_n wake tm strobe pd {SELECTS} {PHASES} valid frame busy lifecap_sequencer_cosim
+xsequencer {clock_node} rst_n wake tm strobe pd {SELECTS} {PHASES} valid frame busy {sequencer_cell}
 xtop vdda vccd 0 ibias_pin vref1 vcm pin_out pd {SELECTS} {PHASES} lifecap_top
 
 .control
 set num_threads=1
-save {probes}
-tran 50n {stop_time:.6e}
-wrdata scan_waves.txt {probes}
-{UNIT_PRINTS}
+set xtrtol={TOLERANCES[tolerance]["xtrtol"]}
+save {RECORD_PROBES} {" ".join(PLOT_PROBES)}
+tran 50n {STOP_TIME:.6e}
+wrdata scan_waves.txt {RECORD_PROBES}
+wrdata scan_phases.txt {" ".join(PLOT_PROBES)}
+{unit_prints}
+rusage all
 .endc
 .end
 """
 
 
-def write_deck(run_dir, corner, header, netlist, name, stop_time, probes=RECORD_PROBES, print_units=True):
+def write_deck(run_dir, corner, header, netlist, tolerance, clock):
     """Units set to the scrambled deviations, kit cells added, sequencer linked, deck written."""
+    units = deviations.find_units(netlist)
     edited = deviations.edit_units(netlist, deviations.SCRAMBLED_DEVIATIONS_PCT)
     top = ROOT / "cells" / "lifecap_top.spice"
     kit = kit_subcircuits(used_kit_cells(edited + top.read_text()), defined_subcircuits(edited))
     (run_dir / "scan_cells.spice").write_text(edited + "\n" + kit)
+    write_clock(run_dir, STOP_TIME)
     sequencer = sequencer_view(run_dir)
-    deck = deck_text(corner, header, run_dir / "scan_cells.spice", sequencer, top, stop_time, probes)
-    if not print_units:
-        deck = deck.replace("\n" + UNIT_PRINTS, "")
-    (run_dir / name).write_text(deck)
+    deck = deck_text(corner, header, run_dir / "scan_cells.spice", sequencer, top, units, tolerance, clock)
+    (run_dir / "scan.sp").write_text(deck)
+    return units
 
 
 def run_ngspice(run_dir, name):
@@ -189,23 +210,32 @@ def run_ngspice(run_dir, name):
     log.write_text(result.stdout + result.stderr)
     # d_cosim without its compiled module still exits 0, so the log is searched as well
     failure = re.search(
-        r"^Error|simulation interrupted|aborted|unable to open input file|mismatched xspice",
+        r"^Error|simulation interrupted|aborted|unable to open input file|mismatched xspice|cannot open",
         result.stdout + result.stderr, re.M | re.I)
     if result.returncode != 0 or failure:
         raise ScanError(f"ngspice failed (exit {result.returncode}); see {log}")
     return result, cpu, wall
 
 
+def run_statistics(text):
+    """Time points, rejected time points and Newton iterations of the transient."""
+    values = {}
+    for key in ("Transient timepoints", "Rejected timepoints", "Transient iterations"):
+        match = re.search(r"^" + key + r"\s*=\s*(\d+)", text, re.M)
+        if not match:
+            raise ScanError(f"ngspice printed no '{key}'")
+        values[key] = int(match.group(1))
+    return values
+
+
 def sample_record(waves_path, vdd):
     rows = []
-    columns = None
     with open(waves_path) as handle:
         for line in handle:
             fields = line.split()
             if not fields:
                 continue
-            values = [float(field) for field in fields]
-            rows.append(values)
+            rows.append([float(field) for field in fields])
     if not rows:
         raise ScanError("the transient wrote no waveform")
     columns = list(zip(*rows))
@@ -248,56 +278,98 @@ def write_record(path, halves):
             handle.write(f"{row['half']},{row['frame']},{row['reference']},{row['vout_v']:.9f}\n")
 
 
-def prepare(args):
-    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "scan" / args.corner)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        header = run_dir / "header.spice"
-        header.write_text(kit_header(args.corner))
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if netlist_path:
-        netlist = Path(netlist_path).read_text()
-    else:
-        netlist = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or CORNERS[args.corner][1])
-    return run_dir, header, netlist, vdd
+def write_units(path, vn, measured, true):
+    with open(path, "w") as handle:
+        handle.write("unit,set_pct,true_pct,read_pct,error_pct,vn_v\n")
+        for unit in range(16):
+            handle.write(
+                f"{unit},{deviations.SCRAMBLED_DEVIATIONS_PCT[unit]:+.3f},{100 * true[unit]:+.7f},"
+                f"{100 * measured[unit]:+.7f},{100 * (measured[unit] - true[unit]):+.7f},{vn[unit]:.9f}\n")
+
+
+def settings():
+    """Run folder, models, netlist and supply from signoff, tolerance and clock from the caller."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ScanError(
+            "run the scan through signoff (make scan, or signoff sim signoff/lifecapmonitor.toml scan); "
+            "not set: " + ", ".join(missing))
+    tolerance = os.environ.get("LIFECAP_SCAN_TOLERANCE", "chosen")
+    if tolerance not in TOLERANCES:
+        raise ScanError(f"LIFECAP_SCAN_TOLERANCE={tolerance}; known: {', '.join(TOLERANCES)}")
+    clock = os.environ.get("LIFECAP_SCAN_CLOCK", "digital")
+    if clock not in CLOCKS:
+        raise ScanError(f"LIFECAP_SCAN_CLOCK={clock}; known: {', '.join(CLOCKS)}")
+    return {
+        "run_dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "tolerance": tolerance,
+        "clock": clock,
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     try:
-        run_dir, header, netlist, vdd = prepare(args)
+        run = settings()
+        run_dir = run["run_dir"]
+        run_dir.mkdir(parents=True, exist_ok=True)
+        netlist = run["netlist"].read_text()
 
-        write_deck(run_dir, args.corner, header, netlist, "scan.sp", STOP_TIME)
+        units = write_deck(run_dir, run["corner"], run["header"], netlist, run["tolerance"], run["clock"])
         result, cpu, wall = run_ngspice(run_dir, "scan.sp")
+        statistics = run_statistics(result.stdout)
 
-        truth = capacitance.parse_capacitances(result.stdout)
-        halves = sample_record(run_dir / "scan_waves.txt", vdd)
+        truth = capacitance.parse_capacitances(result.stdout, [unit.instance for unit in units])
+        halves = sample_record(run_dir / "scan_waves.txt", run["vdd"])
         write_record(run_dir / "scan_record.csv", halves)
         rows = record.read_record(run_dir / "scan_record.csv")
         vn = record.unit_vn(rows)[0]
         measured = record.ratio_deviation(vn)
         true = record.truth_deviation(truth)
         worst_index, worst_error = record.worst_unit(measured, true)
-    except (ScanError, record.RecordError, capacitance.CapacitanceError, OSError, ValueError) as error:
+    except (ScanError, record.RecordError, capacitance.CapacitanceError, deviations.NetlistError,
+            OSError, ValueError) as error:
         print(f"scan failed: {error}", file=sys.stderr)
         return 1
 
-    nominal = 2e-15 * (22.21 + 0.15) ** 2
-    print("unit  set_pct  true_pct  read_pct  error_pct  vn_v")
-    for unit in range(16):
+    write_units(run_dir / "scan_units.csv", vn, measured, true)
+    netlist_kind = "schematic" if all(unit.instance == f"xunit{unit.index}" for unit in units) else "extracted"
+    options = simulator_options(run["tolerance"]) + f" xtrtol={TOLERANCES[run['tolerance']]['xtrtol']}"
+    summary = {
+        "corner": run["corner"], "vdd": run["vdd"], "temp": run["temp"], "seed": run["seed"],
+        "array": netlist_kind, "tolerance": run["tolerance"], "options": options, "clock": run["clock"],
+        "cpu_s": round(cpu, 1), "wall_s": round(wall, 1),
+        "timepoints": statistics["Transient timepoints"], "rejected": statistics["Rejected timepoints"],
+        "iterations": statistics["Transient iterations"],
+    }
+    (run_dir / "scan_run.txt").write_text("".join(f"{key} = {value}\n" for key, value in summary.items()))
+
+    nominal = deviations.mim_capacitance(deviations.NOMINAL_SIZE_UM)
+    print(f"{netlist_kind} array, {run['corner']}, {run['vdd']} V, {run['temp']:g} C, "
+          f"{run['clock']} clock, {options}")
+    print("unit  instance  set_pct  true_pct  read_pct  error_pct  vn_v")
+    for unit in units:
+        index = unit.index
         print(
-            f"{unit:4d}  {deviations.SCRAMBLED_DEVIATIONS_PCT[unit]:+7.3f}  {100 * true[unit]:+8.4f}  "
-            f"{100 * measured[unit]:+8.4f}  {100 * (measured[unit] - true[unit]):+9.5f}  {vn[unit]:.6f}"
+            f"{index:4d}  {unit.instance:>8s}  {deviations.SCRAMBLED_DEVIATIONS_PCT[index]:+7.3f}  "
+            f"{100 * true[index]:+8.4f}  {100 * measured[index]:+8.4f}  "
+            f"{100 * (measured[index] - true[index]):+9.5f}  {vn[index]:.6f}"
         )
     spread = [100 * (c / nominal - 1) - d for c, d in zip(truth, deviations.SCRAMBLED_DEVIATIONS_PCT)]
     print(f"read-back capacitance minus set deviation: {min(spread):+.4f} to {max(spread):+.4f} %")
     print(f"worst unit {worst_index}")
-    print(f"ngspice cpu time {cpu:.0f} s, wall time {wall:.0f} s")
+    print(f"ngspice cpu time {cpu:.0f} s, wall time {wall:.0f} s, "
+          f"{statistics['Transient timepoints']} time points ({statistics['Rejected timepoints']} rejected), "
+          f"{statistics['Transient iterations']} iterations")
     print(f"unit_error_pct = {worst_error:.6f}")
     return 0
 

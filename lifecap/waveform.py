@@ -1,7 +1,7 @@
 """Plot of the first CDS pair of a field scan on transistors, for the datasheet.
 
-Writes doc/plots/scan_waveform.png. The plot is generated: rerun ``make plots`` after a change
-to the circuits or the sequencer.
+Reads the probes that the signoff scan writes into its run folder (``make plots`` runs the scan at
+tt first) and writes doc/plots/scan_waveform.png, a generated file.
 """
 
 import argparse
@@ -10,8 +10,6 @@ from pathlib import Path
 
 from lifecap import scan
 
-PROBES = ["v(pin)", "v(xtop.ota_out)", "v(reset)", "v(sample)", "v(sample_wide)", "v(hold)",
-          "v(ref_vref1)", "v(ref_vcm)", "v(sel0)", "v(valid)"]
 PHASE_LABELS = ["reset", "sample", "sample_wide", "hold", "ref_vref1", "ref_vcm", "sel0", "valid"]
 
 # wake synchronised in 2 ticks, 8 ticks of wake count, then the pair of unit 0
@@ -19,21 +17,34 @@ PAIR_START = scan.WAKE_RISE + 10 * scan.TICK
 STOP_TIME = PAIR_START + 33 * scan.TICK
 
 
-def simulate(corner, run_dir):
-    run_dir.mkdir(parents=True, exist_ok=True)
-    netlist = "\n".join((scan.ROOT / "cells" / f"{cell}.spice").read_text() for cell in scan.LEAF_CELLS)
-    header = run_dir / "header.spice"
-    header.write_text(scan.kit_header(corner))
-    scan.write_deck(run_dir, corner, header, netlist, "waveform.sp", STOP_TIME, " ".join(PROBES),
-                    print_units=False)
-    scan.run_ngspice(run_dir, "waveform.sp")
-    columns = list(zip(*[[float(field) for field in line.split()]
-                         for line in (run_dir / "scan_waves.txt").read_text().splitlines() if line.strip()]))
-    time_axis = columns[0]
-    return time_axis, {probe: columns[2 * index + 1] for index, probe in enumerate(PROBES)}
+class WaveformError(RuntimeError):
+    pass
 
 
-def plot(time_axis, traces, vdd, path):
+def read_run(run_dir):
+    values = {}
+    for line in (run_dir / "scan_run.txt").read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        values[key] = value
+    for key in ("corner", "vdd", "temp", "array"):
+        if key not in values:
+            raise WaveformError(f"{run_dir / 'scan_run.txt'} gives no {key}")
+    return values
+
+
+def read_traces(run_dir):
+    rows = [[float(field) for field in line.split()]
+            for line in (run_dir / "scan_phases.txt").read_text().splitlines() if line.strip()]
+    if not rows or len(rows[0]) != 2 * len(scan.PLOT_PROBES):
+        raise WaveformError(f"{run_dir / 'scan_phases.txt'} does not hold the {len(scan.PLOT_PROBES)} plot probes")
+    window = [row for row in rows if PAIR_START - 0.4e-6 <= row[0] <= STOP_TIME]
+    if not window or window[-1][0] < STOP_TIME - scan.TICK:
+        raise WaveformError("the scan's probes do not cover the first CDS pair")
+    columns = list(zip(*window))
+    return columns[0], {probe: columns[2 * index + 1] for index, probe in enumerate(scan.PLOT_PROBES)}
+
+
+def plot(time_axis, traces, run, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -47,10 +58,11 @@ def plot(time_axis, traces, vdd, path):
     analog.set_ylim(0.8, 1.3)
     analog.legend(loc="upper right", fontsize=8)
     analog.grid(alpha=0.3)
-    analog.set_title("First CDS pair of a field scan (unit 0), schematic, tt, 1.8 V, 27 C", fontsize=9)
+    analog.set_title(f"First CDS pair of a field scan (unit 0), {run['array']} array, {run['corner']}, "
+                     f"{float(run['vdd']):g} V, {float(run['temp']):g} C", fontsize=9)
 
     for level, name in enumerate(PHASE_LABELS):
-        values = [level * 1.3 + 0.9 * value / vdd for value in traces[f"v({name})"]]
+        values = [level * 1.3 + 0.9 * value / float(run["vdd"]) for value in traces[f"v({name})"]]
         digital.plot(micro, values, linewidth=0.9)
         digital.text(1e6 * PAIR_START - 0.05, level * 1.3 + 0.3, name, ha="right", fontsize=7)
     digital.set_yticks([])
@@ -64,16 +76,18 @@ def plot(time_axis, traces, vdd, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("run_dir", help="run folder of a signoff scan")
     parser.add_argument("--output", default=str(scan.ROOT / "doc" / "plots" / "scan_waveform.png"))
     args = parser.parse_args(argv)
+    run_dir = Path(args.run_dir)
     try:
-        time_axis, traces = simulate(args.corner, scan.ROOT / "build" / "waveform" / args.corner)
-    except (scan.ScanError, OSError, ValueError) as error:
+        run = read_run(run_dir)
+        time_axis, traces = read_traces(run_dir)
+    except (WaveformError, OSError, ValueError) as error:
         print(f"waveform failed: {error}", file=sys.stderr)
         return 1
-    plot(time_axis, traces, scan.CORNERS[args.corner][1], Path(args.output))
-    print(f"wrote {args.output}")
+    plot(time_axis, traces, run, Path(args.output))
+    print(f"wrote {args.output} from the {run['array']} array at {run['corner']} ({run_dir})")
     return 0
 
 

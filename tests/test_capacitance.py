@@ -58,3 +58,31 @@ def test_bad_line_fails(line, words):
 def test_empty_text_fails():
     with pytest.raises(CapacitanceError):
         parse_capacitances("")
+
+
+EXTRACTED_INSTANCES = ["X321", "X133", "X382", "X186", "X356", "X381", "X336", "X274",
+                       "X17", "X241", "X130", "X335", "X29", "X83", "X60", "X193"]
+
+
+def test_extracted_instances_read_by_unit():
+    values = read_capacitances(CASES / "caps_extracted.txt", EXTRACTED_INSTANCES)
+    assert values[0] == pytest.approx(1.002939e-12, rel=1e-12)
+    assert values[3] == pytest.approx(1.004439e-12, rel=1e-12)
+    assert values[6] == pytest.approx(1.004939e-12, rel=1e-12)
+    assert values[15] == pytest.approx(9.974394e-13, rel=1e-12)
+
+
+def test_extracted_print_read_with_schematic_names_fails():
+    with pytest.raises(CapacitanceError, match="no capacitance for units 0, 1, 2"):
+        read_capacitances(CASES / "caps_extracted.txt")
+
+
+def test_schematic_print_read_with_extracted_names_fails():
+    with pytest.raises(CapacitanceError, match="no capacitance"):
+        read_capacitances(CASES / "caps_known.txt", EXTRACTED_INSTANCES)
+
+
+def test_instance_given_for_two_units_fails():
+    instances = EXTRACTED_INSTANCES[:15] + ["x321"]
+    with pytest.raises(CapacitanceError, match="units 0 and 15"):
+        read_capacitances(CASES / "caps_extracted.txt", instances)
