@@ -31,12 +31,12 @@ SAMPLE_LEAD = 2e-9
 CLOCK_DELAY = 0.51e-9
 MARK_LEAD = 10e-12
 
-# xtrtol is ngspice's trtol for a deck with XSPICE devices (it forces trtol = 1 otherwise), an
-# integer, so its half is rounded down
+# With XSPICE devices in the deck ngspice replaces a trtol above 1 by 1, or by the integer xtrtol
+# if that is set, so a trtol above 1 must be a whole number.
 TOLERANCES = {
-    "chosen": {"reltol": 1e-3, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "xtrtol": 7},
-    "half": {"reltol": 5e-4, "vntol": 5e-7, "abstol": 5e-13, "chgtol": 5e-15, "xtrtol": 3},
-    "tight": {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "xtrtol": 1},
+    "chosen": {"reltol": 5e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "trtol": 1},
+    "half": {"reltol": 2.5e-4, "vntol": 5e-7, "abstol": 5e-13, "chgtol": 5e-15, "trtol": 0.5},
+    "tight": {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "trtol": 1},
 }
 CLOCKS = ("digital", "analog")
 
@@ -127,7 +127,16 @@ def clock_lines(clock):
 
 
 def simulator_options(tolerance):
-    return " ".join(f"{name}={value:g}" for name, value in TOLERANCES[tolerance].items() if name != "xtrtol")
+    return " ".join(f"{name}={value:g}" for name, value in TOLERANCES[tolerance].items())
+
+
+def trtol_variable(tolerance):
+    trtol = TOLERANCES[tolerance]["trtol"]
+    if trtol <= 1:
+        return ""
+    if trtol != int(trtol):
+        raise ScanError(f"trtol {trtol} above 1 must be a whole number, because ngspice takes it as xtrtol")
+    return f"set xtrtol={int(trtol)}\n"
 
 
 def deck_text(corner, header, netlist, sequencer, top, units, tolerance, clock):
@@ -173,8 +182,7 @@ xtop vdda vccd 0 ibias_pin vref1 vcm pin_out pd {SELECTS} {PHASES} lifecap_top
 
 .control
 set num_threads=1
-set xtrtol={TOLERANCES[tolerance]["xtrtol"]}
-save {RECORD_PROBES} {" ".join(PLOT_PROBES)}
+{trtol_variable(tolerance)}save {RECORD_PROBES} {" ".join(PLOT_PROBES)}
 tran 50n {STOP_TIME:.6e}
 wrdata scan_waves.txt {RECORD_PROBES}
 wrdata scan_phases.txt {" ".join(PLOT_PROBES)}
@@ -343,7 +351,7 @@ def main(argv=None):
 
     write_units(run_dir / "scan_units.csv", vn, measured, true)
     netlist_kind = "schematic" if all(unit.instance == f"xunit{unit.index}" for unit in units) else "extracted"
-    options = simulator_options(run["tolerance"]) + f" xtrtol={TOLERANCES[run['tolerance']]['xtrtol']}"
+    options = simulator_options(run["tolerance"])
     summary = {
         "corner": run["corner"], "vdd": run["vdd"], "temp": run["temp"], "seed": run["seed"],
         "array": netlist_kind, "tolerance": run["tolerance"], "options": options, "clock": run["clock"],

@@ -42,8 +42,10 @@ def simulate(corner, name, tolerance, clock):
         if (source / file).is_file():
             shutil.copy(source / file, target / file)
     (target / "signoff.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (target / "scan_units.csv").is_file():
-        raise ToleranceError(f"the {name} scan failed; see {target}")
+    # signoff exits non-zero for a missed row too, so the scan's own result decides
+    log = (target / "command.log").read_text() if (target / "command.log").is_file() else ""
+    if "unit_error_pct = " not in log or not (target / "scan_units.csv").is_file():
+        raise ToleranceError(f"the {name} scan failed (signoff exit {result.returncode}); see {target}")
     return target
 
 
@@ -63,24 +65,34 @@ def read_run(folder):
     return values
 
 
-def largest_shift(base, other):
-    """Largest per-unit change of Vn in uV and of the read dCn/<C> in %, with their units."""
-    vn = [abs(b[0] - o[0]) * 1e6 for b, o in zip(base, other)]
-    read = [abs(b[1] - o[1]) for b, o in zip(base, other)]
-    vn_unit = max(range(16), key=lambda unit: vn[unit])
-    read_unit = max(range(16), key=lambda unit: read[unit])
-    return vn[vn_unit], vn_unit, read[read_unit], read_unit
+def shifts(base, other):
+    """Per-unit change of Vn in uV, its mean over the units, and the change of the read dCn/<C> in %."""
+    vn = [(o[0] - b[0]) * 1e6 for b, o in zip(base, other)]
+    read = [o[1] - b[1] for b, o in zip(base, other)]
+    return vn, sum(vn) / len(vn), read
+
+
+def largest(values):
+    unit = max(range(len(values)), key=lambda index: abs(values[index]))
+    return abs(values[unit]), unit
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ff")
+    parser.add_argument("--runs", default=",".join(name for name, _, _ in RUNS),
+                        help="runs to simulate, by name; chosen is always compared")
     parser.add_argument("--compare-only", action="store_true", help="compare the runs already in build/tolerance")
     args = parser.parse_args(argv)
+    wanted = set(args.runs.split(",")) | {"chosen"}
+    unknown = wanted - {name for name, _, _ in RUNS}
+    if unknown:
+        print(f"tolerance failed: unknown runs {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 1
 
     try:
         folders = {}
-        for name, tolerance, clock in RUNS:
+        for name, tolerance, clock in (run for run in RUNS if run[0] in wanted):
             folder = OUT_DIR / args.corner / name
             if not args.compare_only:
                 folder = simulate(args.corner, name, tolerance, clock)
@@ -98,12 +110,17 @@ def main(argv=None):
               f"{float(values['cpu_s']):6.0f} {values['timepoints']:>7s} {worst:9.5f}")
 
     failed = False
-    for name in ("half", "analog_clock"):
-        vn, vn_unit, read, read_unit = largest_shift(results["chosen"], results[name])
-        verdict = "within" if vn <= BUDGET_UV else "over"
-        failed = failed or vn > BUDGET_UV
-        print(f"chosen against {name}: largest shift of Vn {vn:.2f} uV (unit {vn_unit}), "
-              f"of dCn/<C> {read:.5f} % (unit {read_unit}), {verdict} the {BUDGET_UV:g} uV budget")
+    for name in (name for name in ("half", "analog_clock") if name in results):
+        vn, mean, read = shifts(results["chosen"], results[name])
+        vn_largest, vn_unit = largest(vn)
+        read_largest, read_unit = largest(read)
+        # dCn/<C> in uV at the nominal 0.3 V step
+        read_uv = read_largest * 1e-2 * 0.3e6
+        failed = failed or vn_largest > BUDGET_UV
+        print(f"chosen against {name}:")
+        print(f"  largest shift of Vn {vn_largest:.2f} uV (unit {vn_unit}), mean over the units {mean:+.2f} uV")
+        print(f"  largest shift of dCn/<C> {read_largest:.5f} % (unit {read_unit}), {read_uv:.2f} uV at the 0.3 V step")
+        print(f"  {'within' if vn_largest <= BUDGET_UV else 'over'} the {BUDGET_UV:g} uV budget")
     return 1 if failed else 0
 
 
