@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lifecapmonitor.toml
 CORNER ?= tt
-TOLERANCE_CORNER ?= ff
+TOLERANCE_CORNER ?= tt
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
 .PHONY: all rtl tools test test-python test-sequencer scan tolerance plots signoff clean

@@ -34,9 +34,9 @@ MARK_LEAD = 10e-12
 # With XSPICE devices in the deck ngspice replaces a trtol above 1 by 1, or by the integer xtrtol
 # if that is set, so a trtol above 1 must be a whole number.
 TOLERANCES = {
-    "chosen": {"reltol": 5e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "trtol": 1},
-    "half": {"reltol": 2.5e-4, "vntol": 5e-7, "abstol": 5e-13, "chgtol": 5e-15, "trtol": 0.5},
-    "tight": {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "trtol": 1},
+    "chosen": {"reltol": 2.5e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "trtol": 1},
+    "half": {"reltol": 1.25e-4, "vntol": 5e-7, "abstol": 5e-13, "chgtol": 5e-15, "trtol": 0.5},
+    "tight": {"reltol": 5e-5, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "trtol": 1},
 }
 CLOCKS = ("digital", "analog")
 

@@ -79,7 +79,7 @@ def largest(values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="ff")
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--runs", default=",".join(name for name, _, _ in RUNS),
                         help="runs to simulate, by name; chosen is always compared")
     parser.add_argument("--compare-only", action="store_true", help="compare the runs already in build/tolerance")
