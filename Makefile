@@ -32,6 +32,7 @@ test-python: tools
 	$(PYTHON) -m pytest -q tests
 
 # field scan on transistors, one corner without mismatch; signoff keeps the scan's own print in its log
+# and exits non-zero for a missed row, which the recipe passes on
 scan: tools rtl
 	signoff sim $(CONFIG) scan --corner $(CORNER) --samples 0; status=$$?; \
 	cat $(SCAN_RUNS)/$(CORNER)/command.log; \
@@ -44,7 +45,7 @@ tolerance: tools rtl
 # datasheet plots, generated files committed under doc/plots
 plots: tools rtl
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	signoff sim $(CONFIG) scan --corner tt --samples 0
+	signoff sim $(CONFIG) scan --corner tt --samples 0; grep -q '^unit_error_pct = ' $(SCAN_RUNS)/tt/command.log
 	$(PYTHON) -m lifecap.waveform $(SCAN_RUNS)/tt
 
 signoff: all

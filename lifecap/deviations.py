@@ -165,7 +165,6 @@ def edit_units(netlist_text, deviations_pct):
     for unit in units:
         width = width_for_deviation(deviations_pct[unit.index], unit.length_um)
         for number in range(unit.first_line, unit.last_line + 1):
-            # the comment is cut off the line as it stands, so the offsets stay those of the line
             code = re.split(r"\s[;$]", lines[number], maxsplit=1)[0]
             match = _WIDTH.search(code)
             if match:
