@@ -1,16 +1,170 @@
 Field scan CPU time
 ===================
 
-The first field scan at tt took 536 s of ngspice CPU time on one thread against a target of
-5 minutes, with reltol = 1e-4 and every node saved (1.3 GB of vectors). About 800 BSIM4 devices
-switch at every clock edge, because the shared phase lines reach the gating of all sixteen tiles,
-and a 4.9 us slice of the scan needed 6452 time points with three Newton iterations each.
+The field scan simulates 33 us of the whole circuit with the sequencer in d_cosim. Its matrix has
+4,134 equations for about 740 MOSFETs, because every kit BSIM4 device adds five inner nodes (drain
+and source resistance from the kit's default nrd and nrs, and the body network of rbodymod = 1).
+A Newton iteration costs about 1.4 ms on this machine, of which the device load takes 57 %, the LU
+factorisation 28 % and the solve 7 % (ngspice ``rusage all``, tt, the first 4 us of the scan).
+The cost of a scan is therefore set by its number of time points and Newton iterations.
 
-The scan now saves only the four vectors that the record needs and runs with reltol = 3e-4 and
-trtol = 10. On the first two pairs of the scan the held Vn moved by less than 1 uV against
-reltol = 1e-4, and the full scan at tt took 372 s. reltol = 1e-3 took 32 s for the same slice
-but moved Vn by 30 uV and was not used. The scan's worst error at tt rose from 0.0006 % to
-0.0018 % (5 uV), which is the simulator's share of the error budget.
+Before
+------
 
-The scan is still over its 5 minute target. The remaining cost is the device count of the tile
-gating and the drivers, which the architecture sets.
+The first scan took 536 s at reltol = 1e-4 with every node saved, and 372 s at reltol = 3e-4 and
+trtol = 10 with four vectors saved (350 s in a rerun at tt, 35,081 time points). Of those time
+points, 49 % lay in the first 2 ns after a rising clock edge and 27 % in the 2 ns after a falling
+edge, which the sequencer does not use. A tick in which no phase moved took 40 points, and one in
+which the phases switched took about 100.
+
+The tester clock was a 1 ns analog ramp into the sequencer's input bridge. Each corner of the ramp
+is a breakpoint, after which ngspice restarts at first order with a tenth of the previous step, so
+the step climbed back from about 5 ps to 50 ns in twelve doublings, four times a period. Where the
+bridge saw the clock cross vdd/2 also depended on the time step, which moved the held Vn of single
+units by up to 14 uV between tolerances at ff (see the tolerance note).
+
+A deck with XSPICE devices also replaces any trtol above 1 by 1 (log line ``Reducing trtol to 1
+for xspice 'A' devices``), so the scan's trtol = 10 had no effect.
+
+Trials
+------
+
+Each trial changed one thing in a throw-away copy of the scan deck. CPU times are single runs
+with another job on the machine and vary by about 10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 16 22
+
+   * - Deck
+     - Time points
+     - Transient CPU
+     - Held Vn
+   * - first cut, tt, 0 to 4 us
+     - 5,334
+     - 39 s
+     -
+   * - the same with the Sparse 1.3 solver
+     - 5,334
+     - 43 s
+     - unchanged
+   * - the same with ``bypass=1``
+     - 5,367
+     - 43 s
+     -
+   * - a smooth clock from a behavioural source, no breakpoints
+     - 6,973
+     - 75 s
+     - 2,070 steps rejected
+   * - digital clock into d_cosim, no analog clock
+     - 2,586
+     - 26 s
+     -
+   * - digital clock, ``method=gear``
+     - 3,374
+     - 41 s
+     -
+   * - analog clock, reltol 3e-4, ff, 0 to 8.8 us
+     - 11,019
+     - 105 s
+     - -9.8 to +1.0 uV
+   * - analog clock, reltol 1e-4, ff
+     - 14,551
+     - 129 s
+     - within 0.1 uV
+   * - digital clock, reltol 1e-3, ff
+     - 3,525
+     - 38 s
+     - within 0.3 uV
+   * - digital clock with breakpoints before its edges, reltol 1e-3, ff
+     - 4,214
+     - 34 s
+     - within 0.6 uV
+
+The held Vn column compares the first three units with a digital-clock run at reltol 2.5e-5.
+
+After
+-----
+
+The scan now clocks the sequencer with digital edges (a d_source) placed where the tester's 1 ns
+ramp crosses vdd/2, 0.51 ns after each tick, so both clocks give the same ticks. A flat
+piecewise-linear source puts a breakpoint 10 ps before each edge, which keeps d_cosim from running
+ahead of a step that is later rejected (see the note on d_cosim time reversal). A quiet tick now
+takes about 9 time points and a switching tick about 28. The tester pin, the bench edges of
+rst_n and wake, the 16 MHz clock, the sequencer's output bridges and every row are unchanged.
+
+The tolerance is reltol = 5e-4 with the trtol that ngspice uses for XSPICE decks (1). Looser
+settings with xtrtol = 3 or 7 ran in 60 to 100 s but moved every unit's Vn by up to 14 uV from
+run to run, so they were not used (see the tolerance note).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 16 16 16 16
+
+   * - Corner
+     - Array
+     - CPU
+     - Time points
+     - Rejected
+     - Iterations
+   * - tt, before
+     - schematic
+     - 350 s
+     - 35,081
+     -
+     -
+   * - tt
+     - schematic
+     - 232 s
+     - 22,802
+     - 4,706
+     - 75,806
+   * - ss
+     - schematic
+     - 159 s
+     - 22,896
+     - 4,967
+     - 76,455
+   * - ff
+     - schematic
+     - 200 s
+     - 21,764
+     - 4,183
+     - 71,603
+   * - tt
+     - extracted
+     - 241 s
+     - 25,103
+     - 5,089
+     - 80,066
+   * - ss
+     - extracted
+     - 270 s
+     - 26,185
+     - 5,747
+     - 87,050
+   * - ff
+     - extracted
+     - 236 s
+     - 24,328
+     - 4,806
+     - 77,818
+
+The schematic figures come from ``make scan CORNER=ss`` and ``CORNER=ff`` at commit 6930fce and
+from the chosen run of ``make tolerance`` at tt (the same signoff scan) at commit d968809. The
+extracted figures come from the same scan in a throw-away copy of the project that also held the
+drawn array and the repaired bias block, which this commit does not contain. Every run had other
+jobs beside it on the machine (load about 3 on 8 cores). The CPU time of one and the same scan
+varies with that load: an earlier setting took 84, 87 and 144 s in three runs at ff. The
+ticks with switching phases take 72 points each and the quiet ticks 10, so four fifths of the
+time points lie in the 200 ticks where the phases move.
+
+What stays
+----------
+
+The remaining time is spent in the ticks where the phases switch, where the kit drivers and the
+sixteen tiles' gating cells move within 1 ns and the step drops to about 10 ps. Every shared phase
+line reaches the gating of all sixteen tiles. The kit gating cells in the tiles (384 MOSFETs) and
+the drivers in lifecap_top (166) are about three quarters of the devices, so by device count they
+carry about three quarters of the load time of every iteration, idle tiles included. This was
+estimated from the netlist and not measured by removing them.
