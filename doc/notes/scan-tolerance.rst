@@ -122,3 +122,13 @@ half run, which is why the chosen reltol is 2.5e-4. The analog clock itself is n
 and reltol 1e-4 it moved single units by up to 4.8 uV against a digital-clock scan at reltol 1e-3,
 and at reltol 5e-4 by up to 14 uV against one at 2.5e-5 (first three units only), which is why its
 run uses reltol 5e-5.
+
+Extracted array
+---------------
+
+This commit simulates the schematic array. In a throw-away copy of the project with the drawn
+array's extraction and the repaired bias block, the chosen and half runs at ss gave a mean shift
+of Vn of -11.4 uV, and unit 9 moved by +42.6 uV because its Vcm half alone moved by -54 uV
+against the other Vcm halves. That is over the budget, so ``make tolerance`` must be run again on
+the extracted array at ss as well as at tt. In the same copy unit 8 read +0.046 % at ss in both
+runs, +0.005 % at tt and -0.014 % at ff against the read-back of its MIM.
