@@ -131,4 +131,7 @@ array's extraction and the repaired bias block, the chosen and half runs at ss g
 of Vn of -11.4 uV, and unit 9 moved by +42.6 uV because its Vcm half alone moved by -54 uV
 against the other Vcm halves. That is over the budget, so ``make tolerance`` must be run again on
 the extracted array at ss as well as at tt. In the same copy unit 8 read +0.046 % at ss in both
-runs, +0.005 % at tt and -0.014 % at ff against the read-back of its MIM.
+runs, +0.005 % at tt and -0.014 % at ff against the read-back of its MIM. With the analog clock at
+the chosen tolerance it read +0.042 % at ss (419 s of CPU), so the digital clock is not its
+cause. Units 8 and 9 carry 0.46 and 0.50 fF from their sel line to the OTA output and 1.40 fF
+from their bottom plate, against 0.06 to 0.09 fF and 0.97 fF in most other tiles.
