@@ -29,7 +29,7 @@ for xspice 'A' devices``), so the scan's trtol = 10 had no effect.
 Trials
 ------
 
-Each trial changed one thing in a throw-away copy of the scan deck. CPU times are single runs
+Each trial changed one thing in a throw-away copy of the scan deck of commit dfc4d25. CPU times are single runs
 with another job on the machine and vary by about 10 %.
 
 .. list-table::
@@ -93,9 +93,9 @@ ahead of a step that is later rejected (see the note on d_cosim time reversal). 
 takes about 9 time points and a switching tick about 28. The tester pin, the bench edges of
 rst_n and wake, the 16 MHz clock, the sequencer's output bridges and every row are unchanged.
 
-The tolerance is reltol = 5e-4 with the trtol that ngspice uses for XSPICE decks (1). Looser
-settings with xtrtol = 3 or 7 ran in 60 to 100 s but moved every unit's Vn by up to 14 uV from
-run to run, so they were not used (see the tolerance note).
+The tolerance is reltol = 2.5e-4 with the trtol that ngspice uses for XSPICE decks (1). Looser
+settings ran in 60 to 140 s but moved every unit's Vn by 5 to 14 uV against their half runs, so
+they were not used (see the tolerance note).
 
 .. list-table::
    :header-rows: 1
