@@ -90,7 +90,7 @@ The scan now clocks the sequencer with digital edges (a d_source) placed where t
 ramp crosses vdd/2, 0.51 ns after each tick, so both clocks give the same ticks. A flat
 piecewise-linear source puts a breakpoint 10 ps before each edge, which keeps d_cosim from running
 ahead of a step that is later rejected (see the note on d_cosim time reversal). A quiet tick now
-takes about 9 time points and a switching tick about 28. The tester pin, the bench edges of
+takes about 10 time points at the chosen tolerance, against 40 before. The tester pin, the edges of
 rst_n and wake, the 16 MHz clock, the sequencer's output bridges and every row are unchanged.
 
 The tolerance is reltol = 2.5e-4 with the trtol that ngspice uses for XSPICE decks (1). Looser
