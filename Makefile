@@ -6,8 +6,10 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_1v98_cold,ff_1v62_hot,ss_1v62_hot,ss_rc_low_1v62_cold,ff_rc_high_1v98_hot
 CROSSING_BENCHES := ota_stability buffer_stability noise droop power wakeup
 MISMATCH_SAMPLES := 16
+TOLERANCE_CORNER ?= tt
+SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
-.PHONY: all rtl layout layout-tools layout-plot tools test test-python test-sequencer scan plots signoff crossings mismatch clean
+.PHONY: all rtl layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch clean
 
 all: rtl layout
 
@@ -47,14 +49,22 @@ test-sequencer: build/rtl/lifecap_sequencer_tb.vvp
 test-python: tools
 	$(PYTHON) -m pytest -q tests
 
-# field scan on transistors, one corner without mismatch
-scan: tools rtl
-	$(PYTHON) -m lifecap.scan --corner $(CORNER)
+# field scan on transistors, one corner without mismatch; signoff keeps the scan's own print in its log
+# and exits non-zero for a missed row, which the recipe passes on
+scan: tools all
+	signoff sim $(CONFIG) scan --corner $(CORNER) --samples 0; status=$$?; \
+	cat $(SCAN_RUNS)/$(CORNER)/command.log; \
+	grep -q '^unit_error_pct = ' $(SCAN_RUNS)/$(CORNER)/command.log && exit $$status
+
+# simulator share of the scan at the worst corner: chosen tolerance, half of it, analog clock
+tolerance: tools all
+	$(PYTHON) -m lifecap.tolerance --corner $(TOLERANCE_CORNER)
 
 # datasheet plots, generated files committed under doc/plots
-plots: tools rtl
+plots: tools all
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) -m lifecap.waveform --corner tt
+	signoff sim $(CONFIG) scan --corner tt --samples 0; grep -q '^unit_error_pct = ' $(SCAN_RUNS)/tt/command.log
+	$(PYTHON) -m lifecap.waveform $(SCAN_RUNS)/tt
 
 # each block's shortest testbench at the crossings of the ranges, outside CI; a missed row is
 # recorded in doc/crossings.rst and fails the target
@@ -78,6 +88,7 @@ mismatch: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/lifecap_array.toml
 
 clean:
 	rm -rf build
