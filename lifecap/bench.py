@@ -81,7 +81,7 @@ def run_ngspice(run_dir, deck_name):
     (run_dir / (Path(deck_name).stem + ".log")).write_text(output)
     # ngspice exits 0 after a lost co-simulation or a failed measure, so the log is searched too
     failure = re.search(
-        r"^\s*error|simulation interrupted|aborted|unable to open input file|mismatched xspice|"
+        r"^\s*error|simulation interrupted|aborted|unable to open input file|cannot open|mismatched xspice|"
         r"no such vector|doanalyses: |timestep too small|measure .* failed",
         output, re.M | re.I)
     if result.returncode != 0 or failure:

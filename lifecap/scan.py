@@ -8,15 +8,13 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from lifecap import capacitance, deviations, record
+from lifecap import bench, capacitance, deviations, record
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 TICK = 62.5e-9
 HALVES = 32
@@ -49,47 +47,6 @@ PLOT_PROBES = ("v(pin)", "v(xtop.ota_out)", "v(reset)", "v(sample)", "v(sample_w
 
 class ScanError(RuntimeError):
     pass
-
-
-def sequencer_view(run_dir):
-    """The sequencer's SPICE view with its compiled RTL linked into the run folder.
-
-    ngspice lowers the case of a path in sim_args, so the view names a lower-case link beside
-    the deck instead of the project path.
-    """
-    compiled = ROOT / "build" / "rtl" / "lifecap_sequencer.vvp"
-    if not compiled.is_file():
-        raise ScanError(f"{compiled} is missing; run make first")
-    link = run_dir / "lifecap_sequencer.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(compiled)
-    text = (ROOT / "benches" / "cosim" / "lifecap_sequencer.spice").read_text()
-    project_path = "$ROOT/build/rtl/lifecap_sequencer.vvp"
-    if project_path not in text:
-        raise ScanError("the sequencer view no longer names " + project_path)
-    view = run_dir / "lifecap_sequencer.spice"
-    view.write_text(text.replace(project_path, "./lifecap_sequencer.vvp"))
-    return view
-
-
-def kit_subcircuits(names, defined):
-    text = KIT_CELLS.read_text()
-    blocks = []
-    for name in sorted(set(names) - set(defined)):
-        match = re.search(r"^\.subckt " + re.escape(name) + r" .*?^\.ends", text, re.S | re.M | re.I)
-        if not match:
-            raise ScanError(f"kit cell {name} not found in {KIT_CELLS}")
-        blocks.append(match.group(0))
-    return "\n\n".join(blocks) + "\n"
-
-
-def defined_subcircuits(text):
-    return {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
-def used_kit_cells(text):
-    return {m.group(1).lower() for m in re.finditer(r"\b(sky130_fd_sc_hd__\w+)", text, re.I)}
 
 
 def clock_edges(stop_time):
@@ -198,31 +155,22 @@ def write_deck(run_dir, corner, header, netlist, tolerance, clock):
     units = deviations.find_units(netlist)
     edited = deviations.edit_units(netlist, deviations.SCRAMBLED_DEVIATIONS_PCT)
     top = ROOT / "cells" / "lifecap_top.spice"
-    kit = kit_subcircuits(used_kit_cells(edited + top.read_text()), defined_subcircuits(edited))
+    kit = bench.kit_cells(edited + top.read_text(), bench.defined_subcircuits(edited))
     (run_dir / "scan_cells.spice").write_text(edited + "\n" + kit)
     write_clock(run_dir, STOP_TIME)
-    sequencer = sequencer_view(run_dir)
+    sequencer = bench.sequencer_view(run_dir)
     deck = deck_text(corner, header, run_dir / "scan_cells.spice", sequencer, top, units, tolerance, clock)
     (run_dir / "scan.sp").write_text(deck)
     return units
 
 
 def run_ngspice(run_dir, name):
-    """Runs a deck in its folder; a failed or incomplete run raises ScanError."""
-    log = run_dir / (Path(name).stem + ".log")
+    """Runs a deck through the testbenches' runner and returns its output with the CPU and wall time."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     wall = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", name], cwd=run_dir, capture_output=True, text=True)
+    output = bench.run_ngspice(run_dir, name)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    wall = time.monotonic() - wall
-    log.write_text(result.stdout + result.stderr)
-    # d_cosim without its compiled module still exits 0, so the log is searched as well
-    failure = re.search(
-        r"^Error|simulation interrupted|aborted|unable to open input file|mismatched xspice|cannot open",
-        result.stdout + result.stderr, re.M | re.I)
-    if result.returncode != 0 or failure:
-        raise ScanError(f"ngspice failed (exit {result.returncode}); see {log}")
-    return result, cpu, wall
+    return output, cpu, time.monotonic() - wall
 
 
 def run_statistics(text):
@@ -333,10 +281,10 @@ def main(argv=None):
         netlist = run["netlist"].read_text()
 
         units = write_deck(run_dir, run["corner"], run["header"], netlist, run["tolerance"], run["clock"])
-        result, cpu, wall = run_ngspice(run_dir, "scan.sp")
-        statistics = run_statistics(result.stdout)
+        output, cpu, wall = run_ngspice(run_dir, "scan.sp")
+        statistics = run_statistics(output)
 
-        truth = capacitance.parse_capacitances(result.stdout, [unit.instance for unit in units])
+        truth = capacitance.parse_capacitances(output, [unit.instance for unit in units])
         halves = sample_record(run_dir / "scan_waves.txt", run["vdd"])
         write_record(run_dir / "scan_record.csv", halves)
         rows = record.read_record(run_dir / "scan_record.csv")
@@ -344,7 +292,7 @@ def main(argv=None):
         measured = record.ratio_deviation(vn)
         true = record.truth_deviation(truth)
         worst_index, worst_error = record.worst_unit(measured, true)
-    except (ScanError, record.RecordError, capacitance.CapacitanceError, deviations.NetlistError,
+    except (ScanError, bench.BenchError, record.RecordError, capacitance.CapacitanceError, deviations.NetlistError,
             OSError, ValueError) as error:
         print(f"scan failed: {error}", file=sys.stderr)
         return 1
