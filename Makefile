@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_1v98_cold,ff_1v62_hot,ss_1v62_hot,ss_rc_low_1v62_cold,ff_rc_high_1v98_hot
 CROSSING_BENCHES := ota_stability buffer_stability noise droop power wakeup
 MISMATCH_SAMPLES := 16
-TOLERANCE_CORNER ?= tt
+TOLERANCE_CORNERS ?= tt,ss,ff
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
 .PHONY: all rtl layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch clean
@@ -56,9 +56,10 @@ scan: tools all
 	cat $(SCAN_RUNS)/$(CORNER)/command.log; \
 	grep -q '^unit_error_pct = ' $(SCAN_RUNS)/$(CORNER)/command.log && exit $$status
 
-# simulator share of the scan at the worst corner: chosen tolerance, half of it, analog clock
+# simulator share of the scan at every corner, so the worst is among them: chosen tolerance, half
+# of it, analog clock
 tolerance: tools all
-	$(PYTHON) -m lifecap.tolerance --corner $(TOLERANCE_CORNER)
+	$(PYTHON) -m lifecap.tolerance --corner $(TOLERANCE_CORNERS)
 
 # datasheet plots, generated files committed under doc/plots
 plots: tools all

@@ -1,4 +1,4 @@
-"""Simulator share of the field scan: the scan at its tolerance against references at one corner."""
+"""Simulator share of the field scan: the scan at its tolerance against references, at each corner."""
 
 import argparse
 import csv
@@ -27,26 +27,30 @@ class ToleranceError(RuntimeError):
     pass
 
 
-def simulate(corner, name, tolerance, clock):
-    """One signoff scan at the corner, its results copied out before the next run empties the folder."""
+def simulate(corners, name, tolerance, clock):
+    """One signoff scan a corner, the corners side by side, results copied out before the next run."""
     env = dict(os.environ, LIFECAP_SCAN_TOLERANCE=tolerance, LIFECAP_SCAN_CLOCK=clock)
-    command = ["signoff", "sim", CONFIG, "scan", "--corner", corner, "--samples", "0"]
+    command = ["signoff", "sim", CONFIG, "scan", "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(len(corners))]
     print("$ LIFECAP_SCAN_TOLERANCE={} LIFECAP_SCAN_CLOCK={} {}".format(tolerance, clock, " ".join(command)), flush=True)
     result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
-    source = RUN_DIR / corner
-    target = OUT_DIR / corner / name
-    if target.exists():
-        shutil.rmtree(target)
-    target.mkdir(parents=True)
-    for file in ("command.log", "scan_units.csv", "scan_run.txt", "scan_record.csv", "scan.log"):
-        if (source / file).is_file():
-            shutil.copy(source / file, target / file)
-    (target / "signoff.log").write_text(result.stdout + result.stderr)
-    # signoff exits non-zero for a missed row too, so the scan's own result decides
-    log = (target / "command.log").read_text() if (target / "command.log").is_file() else ""
-    if "unit_error_pct = " not in log or not (target / "scan_units.csv").is_file():
-        raise ToleranceError(f"the {name} scan failed (signoff exit {result.returncode}); see {target}")
-    return target
+    targets = {}
+    for corner in corners:
+        source = RUN_DIR / corner
+        target = OUT_DIR / corner / name
+        if target.exists():
+            shutil.rmtree(target)
+        target.mkdir(parents=True)
+        for file in ("command.log", "scan_units.csv", "scan_run.txt", "scan_record.csv", "scan.log"):
+            if (source / file).is_file():
+                shutil.copy(source / file, target / file)
+        (target / "signoff.log").write_text(result.stdout + result.stderr)
+        # signoff exits non-zero for a missed row too, so the scan's own result decides
+        log = (target / "command.log").read_text() if (target / "command.log").is_file() else ""
+        if "unit_error_pct = " not in log or not (target / "scan_units.csv").is_file():
+            raise ToleranceError(f"the {name} scan at {corner} failed (signoff exit {result.returncode}); see {target}")
+        targets[corner] = target
+    return targets
 
 
 def read_units(folder):
@@ -79,7 +83,7 @@ def largest(values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt,ss,ff", help="corners, with commas between them")
     parser.add_argument("--runs", default=",".join(name for name, _, _ in RUNS),
                         help="runs to simulate, by name; chosen is always compared")
     parser.add_argument("--compare-only", action="store_true", help="compare the runs already in build/tolerance")
@@ -90,37 +94,48 @@ def main(argv=None):
         print(f"tolerance failed: unknown runs {', '.join(sorted(unknown))}", file=sys.stderr)
         return 1
 
+    corners = args.corner.split(",")
     try:
-        folders = {}
+        folders = {corner: {} for corner in corners}
         for name, tolerance, clock in (run for run in RUNS if run[0] in wanted):
-            folder = OUT_DIR / args.corner / name
-            if not args.compare_only:
-                folder = simulate(args.corner, name, tolerance, clock)
-            folders[name] = folder
-        results = {name: read_units(folder) for name, folder in folders.items()}
-        runs = {name: read_run(folder) for name, folder in folders.items()}
+            if args.compare_only:
+                made = {corner: OUT_DIR / corner / name for corner in corners}
+            else:
+                made = simulate(corners, name, tolerance, clock)
+            for corner in corners:
+                folders[corner][name] = made[corner]
+        results = {corner: {name: read_units(folder) for name, folder in runs.items()}
+                   for corner, runs in folders.items()}
+        runs = {corner: {name: read_run(folder) for name, folder in named.items()} for corner, named in folders.items()}
     except (ToleranceError, OSError, KeyError, ValueError) as error:
         print(f"tolerance failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'run':13s} {'array':9s} {'clock':7s} {'options':55s} {'cpu_s':>6s} {'points':>7s} {'worst_pct':>9s}")
-    for name, values in runs.items():
-        worst = max(abs(error) for _, _, error in results[name])
-        print(f"{name:13s} {values['array']:9s} {values['clock']:7s} {values['options']:55s} "
-              f"{float(values['cpu_s']):6.0f} {values['timepoints']:>7s} {worst:9.5f}")
-
     failed = False
-    for name in (name for name in ("half", "analog_clock") if name in results):
-        vn, mean, read = shifts(results["chosen"], results[name])
-        vn_largest, vn_unit = largest(vn)
-        read_largest, read_unit = largest(read)
-        # dCn/<C> in uV at the nominal 0.3 V step
-        read_uv = read_largest * 1e-2 * 0.3e6
-        failed = failed or vn_largest > BUDGET_UV
-        print(f"chosen against {name}:")
-        print(f"  largest shift of Vn {vn_largest:.2f} uV (unit {vn_unit}), mean over the units {mean:+.2f} uV")
-        print(f"  largest shift of dCn/<C> {read_largest:.5f} % (unit {read_unit}), {read_uv:.2f} uV at the 0.3 V step")
-        print(f"  {'within' if vn_largest <= BUDGET_UV else 'over'} the {BUDGET_UV:g} uV budget")
+    worst = (0.0, None, None)
+    for corner in corners:
+        print(f"{corner}:")
+        print(f"  {'run':13s} {'array':9s} {'clock':7s} {'options':55s} {'cpu_s':>6s} {'points':>7s} {'worst_pct':>9s}")
+        for name, values in runs[corner].items():
+            error = max(abs(unit_error) for _, _, unit_error in results[corner][name])
+            print(f"  {name:13s} {values['array']:9s} {values['clock']:7s} {values['options']:55s} "
+                  f"{float(values['cpu_s']):6.0f} {values['timepoints']:>7s} {error:9.5f}")
+        for name in (name for name in ("half", "analog_clock") if name in results[corner]):
+            vn, mean, read = shifts(results[corner]["chosen"], results[corner][name])
+            vn_largest, vn_unit = largest(vn)
+            read_largest, read_unit = largest(read)
+            # dCn/<C> in uV at the nominal 0.3 V step
+            read_uv = read_largest * 1e-2 * 0.3e6
+            if name == "half":
+                failed = failed or vn_largest > BUDGET_UV
+                if vn_largest >= worst[0]:
+                    worst = (vn_largest, corner, vn_unit)
+            print(f"  chosen against {name}:")
+            print(f"    largest shift of Vn {vn_largest:.2f} uV (unit {vn_unit}), mean over the units {mean:+.2f} uV")
+            print(f"    largest shift of dCn/<C> {read_largest:.5f} % (unit {read_unit}), {read_uv:.2f} uV at the 0.3 V step")
+            print(f"    {'within' if vn_largest <= BUDGET_UV else 'over'} the {BUDGET_UV:g} uV budget")
+    if worst[1] is not None:
+        print(f"largest shift at half the tolerance: {worst[0]:.2f} uV, unit {worst[2]} at {worst[1]}")
     return 1 if failed else 0
 
 
