@@ -57,7 +57,11 @@ iinject 0 out dc 0 ac 0
 
 * the hold loop has only capacitive feedback, so a large inductor closes it at dc with out
 * held at the summing node plus vlevel
-lclose out close 1G
+* The 1 ohm gives the inductor's branch a resistance. Without it the hold step's transient stopped
+* at its first step (timestep too small on vlevel#branch) at ff 1.62 V 85 C and at ss with res and
+* cap low, 1.62 V -40 C.
+lclose out close_series 1G
+rclose close_series close 1
 vlevel close sum dc 0
 
 .control

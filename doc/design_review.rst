@@ -118,3 +118,120 @@ Open items also stand in ``signoff/pending``.
        testbench integrates it, at least 40 uV). At tt, 85 C the pin read 72 uV in the sample
        configuration, which is the amplifier in its reset loop, while the unit's own noise
        across its plates was 63 uV and does not reach the pin there.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed in the same way, by reading its netlists and testbenches and
+by rerunning its CI on a clean clone. Each case below was shown on that circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The scan ran at reltol 3e-4 and trtol 10. At ff the same units read 0.0072 % worst, and
+       0.00034 % at reltol 1e-4, so about 20 uV of the ff figure was the simulator's, four times
+       its 5 uV budget.
+     - serious
+     - The tester clock reaches the sequencer as digital edges where the tester's 1 ns ramp
+       crosses vdd/2, because the ramp's breakpoints cost three quarters of the time points and
+       the bridge's crossing time moved with the step. trtol above 1 was found to have no effect
+       in a deck with XSPICE devices. The tolerances were chosen by a run at half of them.
+     - ``make tolerance``: the scan at every corner at the chosen tolerance, at half of it, and
+       with the analog clock, with the largest per-unit shift. Record in
+       doc/notes/scan-tolerance.rst.
+   * - L2
+     - The noise testbench's DC loop held V(sum) - V(ota_out) = vlevel, so its high hold run
+       sat at ota_out = 0.6 V, and the 1.2 V level was never simulated.
+     - serious
+     - The loop holds ota_out = sum + vlevel, and each hold figure is printed beside its output
+       level.
+     - noise row, and the project row noise_high_level (the high level within 10 mV of
+       Vcm + 0.3 V). A copy with the loop turned back reads 600 mV off.
+   * - L3
+     - The wake-up figure was the sequencer's count at every corner, and a dead bias also passed
+       the comparison with the test-mode repeat. The power-down lasted 1 us from an operating
+       point.
+     - serious
+     - 20 us of power-down under reset, with the node levels and their drift printed. The figure
+       is printed only when both Vn of the first pair lie within 0.3 V +- 5 % and the pair lies
+       within 60 uV of its repeat, and the miss is printed beside it.
+     - wakeup row at every corner, and the planted fault bias_pulldown_on_pin, which the row
+       catches at every corner.
+   * - L4
+     - lifecap_bias grounded its ibias input in power-down. With 5 pF on the pin the first pair
+       missed its repeat by 112 to 117 uV and the wake-up took 4.63 us at tt and ss.
+     - serious
+     - The input branch stays on in power-down and holds the pin at its operating voltage. Only
+       the output mirrors are switched, at their gates. Every bench-fed pin (ibias, vref1, vcm)
+       carries 5 pF in every testbench and in the scan.
+     - wakeup row at every corner, pd_current row at ff, doc/notes/bias-power-down-pin.rst.
+   * - L5
+     - The active current leaves out the sequencer, which runs as RTL in d_cosim.
+     - minor
+     - The power testbench is to simulate the synthesised sequencer as kit-cell transistors.
+     - Not built yet: it waits for the synthesised sequencer, and stands in signoff/pending.
+   * - L6
+     - Once drawn, 0.2 fF of coupling that differs between units, from the OTA output to one
+       top plate or from one moving bottom-plate wire to the summing net, moves that unit by
+       0.02 %.
+     - serious, for the layout
+     - Every unit site is the same tile. The summing bus runs on metal 5 and the output line on
+       metal 4 in the channels, crossing every tile the same way, and the feedback site's
+       wiring passes no single unit.
+     - The array's own row array_charge_match in signoff/lifecap_array.toml (charge per unit
+       against its read-back capacitance, at most 0.005 %), and the planted layout fault
+       top_strap_beside_out, which that row catches.
+   * - L7
+     - lifecap/scan.py kept its own table of corners and its own kit header for ``make scan``.
+     - minor
+     - ``make scan``, ``make tolerance`` and ``make plots`` run the scan through ``signoff
+       sim``, which gives the corner, models and netlist.
+     - Read. The scan refuses to run outside signoff.
+   * - L8
+     - The lifecap_bias comment called the mirror self-biased, and the droop testbench's
+       junction list left out the held unit's top-plate junctions.
+     - minor
+     - Comment corrected. The droop testbench finds every junction on the held island (sum and
+       top0) by net, on the schematic and on the extracted array.
+     - droop row at ff, which prints the junction sum and count beside the droop.
+
+Cases found while mending the first whole circuit
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The array's charge testbench integrated its holding source's current after the run.
+       ngspice steps at first order after each breakpoint while the measure integrates by the
+       trapezoidal rule, so identical tiles read 0.053 % apart at reltol 5e-5.
+     - serious, for the testbench
+     - An integrating meter holds the summing net and keeps the charge as a state, read from a
+       waveform written at full precision. The testbench integrates with gear at reltol 1e-5.
+     - doc/notes/array-charge-meter.rst, whose tolerance table shows the scatter settle below
+       1e-5.
+   * - M2
+     - A digital clock into d_cosim made Icarus run ahead of an analog step that was later
+       rejected ("time reversal").
+     - serious, for the scan
+     - A breakpoint 10 ps before every clock edge.
+     - The scan treats any error line of the ngspice log as a failed run.
+   * - M3
+     - The first drawn array put 45 fF in parallel with every unit, because Magic counts metal 4
+       over metal 3 across the capm as wiring, so a unit set to 0.5 % read 0.022 % low.
+     - serious, for the layout
+     - The top plate is reached through a small metal 4 patch at the capm edge.
+     - doc/notes/layout-unit-parallel-capacitance.rst, array_charge_match.

@@ -1,0 +1,19 @@
+OTA stability testbench stopped at its first step
+=================================================
+
+The OTA stability testbench closes the hold loop at DC through a 1 GH inductor in series with
+the level source vlevel, from the OTA output to the summing node, and ends with a transient hold
+step. At two of the corner crossings (ff at 1.62 V and 85 C, and ss transistors with resistors
+and capacitors low at 1.62 V and -40 C) the transient stopped at 1.5e-16 s with "Timestep too
+small" on vlevel#branch or on vcm, so the run gave no figure at all, although its AC phase margins
+had been computed. It was seen in ``make crossings`` at commit 2a1f3b4 on the extracted array. The
+same deck ran through when ngspice was started without the run folder's .spiceinit, which sets the
+HSPICE-compatible behaviour that signoff uses, so the start of the transient was ill-conditioned
+rather than wrong.
+
+The branch of the inductor and the ideal level source had no resistance. A 1 Ohm resistor in
+series with the inductor gives it one, which is nothing beside the inductor's reactance above a
+few hertz and moves the DC level by 4 pV. With it the testbench runs at both crossings, and at tt
+it gives the same figures as before (87.21 deg in hold, 66.98 deg in reset, 7.16 MHz,
+``signoff sim benches/crossings/monitor.toml ota_stability --corner tt,ff_1v62_hot,ss_rc_low_1v62_cold --samples 0``,
+extracted array).
