@@ -6,7 +6,7 @@ the level source vlevel, from the OTA output to the summing node, and ends with 
 step. At two of the corner crossings (ff at 1.62 V and 85 C, and ss transistors with resistors
 and capacitors low at 1.62 V and -40 C) the transient stopped at 1.5e-16 s with "Timestep too
 small" on vlevel#branch or on vcm, so the run gave no figure at all, although its AC phase margins
-had been computed. It was seen in ``make crossings`` at commit 2a1f3b4 on the extracted array. The
+had been computed. It was seen in ``make crossings`` at commit 103f798 on the extracted array. The
 same deck ran through when ngspice was started without the run folder's .spiceinit, which sets the
 HSPICE-compatible behaviour that signoff uses, so the start of the transient was ill-conditioned
 rather than wrong.
