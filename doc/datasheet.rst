@@ -131,9 +131,31 @@ references alternate Vref1 and Vcm, and every Vn lies within 0.3 V ± 5 %. A rec
 one half gives Vn near −0.3 V and is refused, because the ratio (Vn − <V>)/<V> would otherwise
 report each unit's neighbour.
 
+Layout
+------
+
+The array is drawn by a klayout.db script (layout/lifecap_array.py, ``make layout``) as 5 x 8
+sites at a 26 um pitch. A 3 x 6 core holds the sixteen units, the feedback unit at its centre and
+one inner dummy, in a ring of 22 grounded dummies. Every unit site is the same tile: a 22.21 um
+cap_mim_m3_1 whose top plate is reached through a small metal 4 patch at the edge of the capm,
+with its four transmission gates and their gating from the kit's standard cells (four nand2_1,
+four inv_1 and the tap cells) under the bottom plate. The feedback site holds the T-switch reset,
+its rest gates and the reference-line select under its bottom plate. The dummies carry the same
+MIM and the same lines, with both plates on vss and no devices. The summing bus runs on metal 5 in
+the channel above each row and the output line on metal 4 in the channel beside each column, so
+both cross every unit the same way.
+
+.. figure:: plots/lifecap_array_layout.png
+
+   The drawn array, from the built GDS (``make layout-plot``, a generated file).
+
+The area of the drawn array is given with the results in the project README. The OTA, buffer, bias
+block and the sequencer are not drawn yet, so they have no area figure here.
+
 Electrical characteristics
 --------------------------
 
 The measured figures, each with the run, corner and netlist that made it, are in the results
-table of the project README. Every figure so far comes from the schematic. The area is reported
-once the array is drawn.
+table of the project README. The array is simulated from its extracted layout (capacitance only)
+in every testbench that contains it; the OTA, buffer and bias block are schematics with junction
+areas and estimated wire loads.
