@@ -41,7 +41,9 @@ Pins
    * - ibias
      - in
      - 10 µA into the pin
-     - bench bias current, off in the power-down test
+     - bench bias current, off in the power-down test. In power-down the input branch stays
+       on, so the pin and its pad stay at the operating voltage and a wake-up does not
+       recharge them.
    * - vref1, vcm
      - in
      - 1.2 V, 0.9 V
