@@ -50,6 +50,9 @@ BOTTOM_NODE_Y = 22.98
 STRAPS = ["vss", "vccd", "vcm", "refline", "hold", "reset_b", "sample", "sample_wide"]
 STRAP_X = {name: -1.2 - 0.9 * index for index, name in enumerate(STRAPS)}
 TRACK_END = -9.0
+FEEDBACK_INPUTS = ["reset", "ref_vref1", "ref_vcm", "vref1"]
+FEEDBACK_STRAP_X = {name: STRAP_X[STRAPS[-1]] - 0.9 * (index + 1) for index, name in enumerate(FEEDBACK_INPUTS)}
+FEEDBACK_LINE_END = -12.0
 
 # summing bus on met5 along the top channel, output line on met4 down the right channel
 SUM_BUS = (23.805, 25.405)
@@ -367,6 +370,11 @@ def feedback_tile(draw, cells):
 
     # bottom plate to the output line in the corner of the channels
     draw.box("met3", 22.0, CAP_HIGH, 24.9, 23.6)
+
+    # grounded met2 at the left edge, between the reset risers and the plate of the unit beside
+    draw.vline("met2", 0.35, CELL_ROW, PFET_BAR + 1.0, 0.3)
+    draw.via1(0.35, CELL_ROW)
+    draw.via1(0.35, TAP_ROW)
     draw.square("via3", 24.6, 23.2, 0.2)
     draw.via2(22.3, BOTTOM_NODE_Y)
     draw.hline("met2", BOTTOM_NODE_Y, 5.62, 22.3)
@@ -496,12 +504,17 @@ def build(path):
             else:
                 draw.via1(STRAP_X["vss"], y)
 
-    # feedback row inputs
-    column, row = FEEDBACK_SITE
-    for name in ("reset", "ref_vref1", "ref_vcm", "vref1"):
-        y = row * PITCH + TRACK_Y[name]
-        draw.hline("met1", y, TRACK_END - 1.0, column * PITCH + 21.5, 0.3)
-        draw.label("met1", name, TRACK_END - 0.8, y, port=True)
+    # The feedback site's inputs run the whole of every core row and join at their own straps,
+    # because a line that ends at the feedback site passes under the unit beside it alone, and
+    # the reset edge under that unit's bottom plate is sampled with its top plate.
+    for name, x in FEEDBACK_STRAP_X.items():
+        low, high = PITCH + TRACK_Y[name], (ROWS - 2) * PITCH + TRACK_Y[name]
+        draw.vline("met2", x, low - 0.3, high + 0.3, 0.4)
+        for row in range(1, ROWS - 1):
+            y = row * PITCH + TRACK_Y[name]
+            draw.hline("met1", y, FEEDBACK_LINE_END, width, 0.3)
+            draw.via1(x, y)
+        draw.label("met1", name, FEEDBACK_LINE_END + 0.2, FEEDBACK_SITE[1] * PITCH + TRACK_Y[name], port=True)
 
     # summing bar at the right edge, output bar along the bottom
     for row in range(ROWS):
