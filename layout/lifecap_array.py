@@ -303,6 +303,9 @@ def dummy_tile(draw):
     for x in (14.58, 20.08):
         stub(draw, x, TAP_ROW, BOTTOM_NODE_Y, upper=False)
 
+    # the reset_b riser of a unit's top switch, so that the top plate below sees it in every row
+    stub(draw, 0.7 + 5.5 + PIN[("nand2_1", "B")][0], CELL_ROW + PIN[("nand2_1", "B")][1], TRACK_Y["reset_b"])
+
 
 def unit_tile(draw, cells, unit, sel_track):
     tile_rails(draw)
@@ -370,14 +373,14 @@ def feedback_tile(draw, cells):
 
     # bottom plate to the output line in the corner of the channels
     draw.box("met3", 22.0, CAP_HIGH, 24.9, 23.6)
+    draw.square("via3", 24.6, 23.2, 0.2)
+    draw.via2(22.3, BOTTOM_NODE_Y)
+    draw.hline("met2", BOTTOM_NODE_Y, 5.62, 22.3)
 
     # grounded met2 at the left edge, between the reset risers and the plate of the unit beside
     draw.vline("met2", 0.35, CELL_ROW, PFET_BAR + 1.0, 0.3)
     draw.via1(0.35, CELL_ROW)
     draw.via1(0.35, TAP_ROW)
-    draw.square("via3", 24.6, 23.2, 0.2)
-    draw.via2(22.3, BOTTOM_NODE_Y)
-    draw.hline("met2", BOTTOM_NODE_Y, 5.62, 22.3)
 
     # feedback reset
     x = 0.7
