@@ -293,7 +293,7 @@ def bus_lines(draw):
     draw.box("met4", OUT_LINE[0], 0.0, OUT_LINE[1], PITCH)
 
 
-def dummy_tile(draw):
+def dummy_tile(draw, sum_copy=False):
     tile_rails(draw)
     plates(draw)
     bus_lines(draw)
@@ -302,6 +302,14 @@ def dummy_tile(draw):
         stub(draw, x, TAP_ROW, TOP_NODE_Y, upper=False)
     for x in (14.58, 20.08):
         stub(draw, x, TAP_ROW, BOTTOM_NODE_Y, upper=False)
+
+    # A dummy to the right of a unit or under one copies the summing side of the hold switch,
+    # which the unit's bottom plate sees in every other neighbour (7 aF to the right, 3 aF above).
+    if sum_copy:
+        draw.via2(3.58, TOP_NODE_Y)
+        strip_stub(draw, 3.58, DROP_VIA, TOP_NODE_Y, upper=False)
+        draw.box("met1", 3.435, 15.3, 3.725, 20.6)
+        draw.box("met1", 3.535, NFET_BOTTOM, 3.825, JOG_HIGH)
 
     # the reset_b riser of a unit's top switch, so that the top plate below sees it in every row
     stub(draw, 0.7 + 5.5 + PIN[("nand2_1", "B")][0], CELL_ROW + PIN[("nand2_1", "B")][1], TRACK_Y["reset_b"])
@@ -370,6 +378,15 @@ def feedback_tile(draw, cells):
 
     # top plate joins the sum drop that every tile has, so the unit above sees no other sum metal
     top_patch(draw, 2.6, 4.6, 23.3)
+
+    # A unit's top tab, held at vcm, stands where every other tile has its own, because without it
+    # the unit above sees more of the sum drop than the others do.
+    draw.box("met4", 6.0, 23.3, 7.2, ISLAND_HIGH)
+    draw.box("met3", 6.0, ISLAND_LOW, 7.2, ISLAND_HIGH)
+    draw.square("via3", 6.3, (ISLAND_LOW + ISLAND_HIGH) / 2, 0.2)
+    draw.via2(6.9, TOP_NODE_Y)
+    draw.hline("met2", TOP_NODE_Y, 4.22, 9.08)
+    stub(draw, 4.22, TRACK_Y["vcm"], TOP_NODE_Y, upper=False)
 
     # bottom plate to the output line in the corner of the channels
     draw.box("met3", 22.0, CAP_HIGH, 24.9, 23.6)
@@ -472,7 +489,7 @@ def build(path):
             elif site in unit_of:
                 unit_tile(draw, cells, unit_of[site], sel_tracks[column])
             else:
-                dummy_tile(draw)
+                dummy_tile(draw, (column - 1, row) in unit_of or (column, row + 1) in unit_of)
 
     draw.dx = draw.dy = 0.0
     height = ROWS * PITCH
