@@ -109,8 +109,8 @@ With the layout fault of the array's configuration (unit 5's top-plate strap bes
 line) applied to commit 35581ab, the tt run read 0.107 % on unit 5.
 
 Between 2ec57f6 and 8176a70 only units 4, 13, 14 and 15 changed in the extracted netlist, yet
-units 8 and 11 moved by 0.0012 % at ss, so single runs differ by about 0.001 % from where the
-simulator's time steps fall. At 8176a70 the errors at ff followed the bottom-to-sum coupling,
+units 8 and 11 moved by 0.0012 % at ss, so single runs scatter by about 0.001 % for reasons
+that the layout does not explain, most likely where the simulator's time steps fall. At 8176a70 the errors at ff followed the bottom-to-sum coupling,
 from -0.0014 % on unit 2 (the lowest) to +0.0019 % on unit 11 (the highest).
 
 Left as it is
