@@ -50,6 +50,9 @@ BOTTOM_NODE_Y = 22.98
 STRAPS = ["vss", "vccd", "vcm", "refline", "hold", "reset_b", "sample", "sample_wide"]
 STRAP_X = {name: -1.2 - 0.9 * index for index, name in enumerate(STRAPS)}
 TRACK_END = -9.0
+FEEDBACK_INPUTS = ["reset", "ref_vref1", "ref_vcm", "vref1"]
+FEEDBACK_STRAP_X = {name: STRAP_X[STRAPS[-1]] - 0.9 * (index + 1) for index, name in enumerate(FEEDBACK_INPUTS)}
+FEEDBACK_LINE_END = -12.0
 
 # summing bus on met5 along the top channel, output line on met4 down the right channel
 SUM_BUS = (23.805, 25.405)
@@ -290,7 +293,7 @@ def bus_lines(draw):
     draw.box("met4", OUT_LINE[0], 0.0, OUT_LINE[1], PITCH)
 
 
-def dummy_tile(draw):
+def dummy_tile(draw, sum_copy=False):
     tile_rails(draw)
     plates(draw)
     bus_lines(draw)
@@ -299,6 +302,17 @@ def dummy_tile(draw):
         stub(draw, x, TAP_ROW, TOP_NODE_Y, upper=False)
     for x in (14.58, 20.08):
         stub(draw, x, TAP_ROW, BOTTOM_NODE_Y, upper=False)
+
+    # A dummy to the right of a unit or under one copies the summing side of the hold switch,
+    # which the unit's bottom plate sees in every other neighbour (7 aF to the right, 3 aF above).
+    if sum_copy:
+        draw.via2(3.58, TOP_NODE_Y)
+        strip_stub(draw, 3.58, DROP_VIA, TOP_NODE_Y, upper=False)
+        draw.box("met1", 3.435, 15.3, 3.725, 20.6)
+        draw.box("met1", 3.535, NFET_BOTTOM, 3.825, JOG_HIGH)
+
+    # the reset_b riser of a unit's top switch, so that the top plate below sees it in every row
+    stub(draw, 0.7 + 5.5 + PIN[("nand2_1", "B")][0], CELL_ROW + PIN[("nand2_1", "B")][1], TRACK_Y["reset_b"])
 
 
 def unit_tile(draw, cells, unit, sel_track):
@@ -365,11 +379,25 @@ def feedback_tile(draw, cells):
     # top plate joins the sum drop that every tile has, so the unit above sees no other sum metal
     top_patch(draw, 2.6, 4.6, 23.3)
 
+    # A unit's top tab, held at vcm, stands where every other tile has its own, because without it
+    # the unit above sees more of the sum drop than the others do.
+    draw.box("met4", 6.0, 23.3, 7.2, ISLAND_HIGH)
+    draw.box("met3", 6.0, ISLAND_LOW, 7.2, ISLAND_HIGH)
+    draw.square("via3", 6.3, (ISLAND_LOW + ISLAND_HIGH) / 2, 0.2)
+    draw.via2(6.9, TOP_NODE_Y)
+    draw.hline("met2", TOP_NODE_Y, 4.22, 9.08)
+    stub(draw, 4.22, TRACK_Y["vcm"], TOP_NODE_Y, upper=False)
+
     # bottom plate to the output line in the corner of the channels
     draw.box("met3", 22.0, CAP_HIGH, 24.9, 23.6)
     draw.square("via3", 24.6, 23.2, 0.2)
     draw.via2(22.3, BOTTOM_NODE_Y)
     draw.hline("met2", BOTTOM_NODE_Y, 5.62, 22.3)
+
+    # grounded met2 at the left edge, between the reset risers and the plate of the unit beside
+    draw.vline("met2", 0.35, CELL_ROW, PFET_BAR + 1.0, 0.3)
+    draw.via1(0.35, CELL_ROW)
+    draw.via1(0.35, TAP_ROW)
 
     # feedback reset
     x = 0.7
@@ -461,7 +489,7 @@ def build(path):
             elif site in unit_of:
                 unit_tile(draw, cells, unit_of[site], sel_tracks[column])
             else:
-                dummy_tile(draw)
+                dummy_tile(draw, (column - 1, row) in unit_of or (column, row + 1) in unit_of)
 
     draw.dx = draw.dy = 0.0
     height = ROWS * PITCH
@@ -496,12 +524,17 @@ def build(path):
             else:
                 draw.via1(STRAP_X["vss"], y)
 
-    # feedback row inputs
-    column, row = FEEDBACK_SITE
-    for name in ("reset", "ref_vref1", "ref_vcm", "vref1"):
-        y = row * PITCH + TRACK_Y[name]
-        draw.hline("met1", y, TRACK_END - 1.0, column * PITCH + 21.5, 0.3)
-        draw.label("met1", name, TRACK_END - 0.8, y, port=True)
+    # The feedback site's inputs run the whole of every core row and join at their own straps,
+    # because a line that ends at the feedback site passes under the unit beside it alone, and
+    # the reset edge under that unit's bottom plate is sampled with its top plate.
+    for name, x in FEEDBACK_STRAP_X.items():
+        low, high = PITCH + TRACK_Y[name], (ROWS - 2) * PITCH + TRACK_Y[name]
+        draw.vline("met2", x, low - 0.3, high + 0.3, 0.4)
+        for row in range(1, ROWS - 1):
+            y = row * PITCH + TRACK_Y[name]
+            draw.hline("met1", y, FEEDBACK_LINE_END, width, 0.3)
+            draw.via1(x, y)
+        draw.label("met1", name, FEEDBACK_LINE_END + 0.2, FEEDBACK_SITE[1] * PITCH + TRACK_Y[name], port=True)
 
     # summing bar at the right edge, output bar along the bottom
     for row in range(ROWS):
