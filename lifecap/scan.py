@@ -31,8 +31,9 @@ MARK_LEAD = 10e-12
 
 # With XSPICE devices in the deck ngspice replaces a trtol above 1 by 1, or by the integer xtrtol
 # if that is set, so a trtol above 1 must be a whole number.
+#
 # The charge tolerance is the one that binds on the extracted array. A top plate that is isolated
-# holds its sample on capacitors alone, and every charge below chgtol gets the error allowance of
+# holds its sample on capacitors alone, and every charge below chgtol gets an error allowance set by
 # reltol times chgtol, so chgtol sits far below the ngspice default of 1e-14.
 TOLERANCES = {
     "chosen": {"reltol": 5e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 5e-16, "trtol": 1},

@@ -90,74 +90,69 @@ The scan now clocks the sequencer with digital edges (a d_source) placed where t
 ramp crosses vdd/2, 0.51 ns after each tick, so both clocks give the same ticks. A flat
 piecewise-linear source puts a breakpoint 10 ps before each edge, which keeps d_cosim from running
 ahead of a step that is later rejected (see the note on d_cosim time reversal). A quiet tick now
-takes about 10 time points at the chosen tolerance, against 40 before. The tester pin, the edges of
+takes about 10 time points at reltol 2.5e-4, against 40 before. The tester pin, the edges of
 rst_n and wake, the 16 MHz clock, the sequencer's output bridges and every row are unchanged.
 
-The tolerance is reltol = 2.5e-4 with the trtol that ngspice uses for XSPICE decks (1). Looser
-settings ran in 60 to 140 s but moved every unit's Vn by 5 to 14 uV against their half runs, so
-they were not used (see the tolerance note).
+On the extracted array the scan runs at reltol = 5e-4 and chgtol = 5e-16 with the trtol that
+ngspice uses for XSPICE decks (1). The earlier reltol = 2.5e-4 with the default chgtol of 1e-14
+was faster but moved unit 9 by 43 uV against its half run at ss (see the tolerance note). The low
+chgtol costs about 40 % more time points, nearly all of them in the ticks where the phases switch.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 18 16 16 16 16
+   :widths: 14 30 12 14 14 16
 
    * - Corner
-     - Array
+     - Setting
      - CPU
      - Time points
      - Rejected
      - Iterations
-   * - tt, before
-     - schematic
-     - 350 s
-     - 35,081
-     -
-     -
-   * - tt
-     - schematic
-     - 232 s
-     - 22,802
-     - 4,706
-     - 75,806
    * - ss
-     - schematic
-     - 159 s
-     - 22,896
-     - 4,967
-     - 76,455
-   * - ff
-     - schematic
-     - 200 s
-     - 21,764
-     - 4,183
-     - 71,603
-   * - tt
-     - extracted
-     - 241 s
-     - 25,103
-     - 5,089
-     - 80,066
-   * - ss
-     - extracted
-     - 270 s
+     - reltol 2.5e-4, chgtol 1e-14
+     - 300 s
      - 26,185
      - 5,747
      - 87,050
+   * - tt
+     - chosen
+     - 367 s
+     - 36,301
+     - 7,939
+     - 108,804
+   * - ss
+     - chosen
+     - 383 s
+     - 36,710
+     - 8,281
+     - 111,770
    * - ff
-     - extracted
-     - 236 s
-     - 24,328
-     - 4,806
-     - 77,818
+     - chosen
+     - 359 s
+     - 36,390
+     - 8,055
+     - 109,265
+   * - ss, alone
+     - chosen
+     - 342 s
+     - 36,710
+     - 8,281
+     - 111,770
 
-The schematic figures come from ``make scan CORNER=ss`` and ``CORNER=ff`` at commit 6930fce and
-from the chosen run of ``make tolerance`` at tt (the same signoff scan) at commit d968809. The
-extracted figures come from the same scan in a throw-away copy of the project that also held the
-drawn array and the repaired bias block, which this commit does not contain. Every run had other
-jobs beside it on the machine (load about 3 on 8 cores). The CPU time of one and the same scan
-varies with that load: an earlier setting took 84, 87 and 144 s in three runs at ff. The
-ticks with switching phases take 72 points each and the quiet ticks 10, so four fifths of the
-time points lie in the 200 ticks where the phases move.
+Every row is the extracted array. The first row comes from ``signoff sim
+signoff/lifecapmonitor.toml scan --corner ss --samples 0`` at commit 103f798, run beside its half
+run and other simulations (load 4 to 8 on 8 cores). The chosen rows at tt, ss and ff come from the
+chosen run of ``make tolerance`` at commit 7f4b97a, three scans side by side with other jobs on
+the machine. The last row is the same ``signoff sim`` scan at ss and commit 7f4b97a with no other
+scan of this project running (load 1 to 2 for most of the run, other simulations starting near
+its end). The results of the two ss runs at this setting were identical.
+
+The chosen setting misses the 5 minute target by 42 s at ss. The earlier setting stays within it
+(300 s at ss even beside other jobs) but misses the tolerance target by a factor of eight, so no
+setting tried here meets both targets. In the three-pair slices of the tolerance note, reltol =
+1.25e-4 with chgtol = 1e-14 took 13 % fewer time points than the chosen setting and left unit 9
+3 uV from the converged answer, which is the nearest candidate. It has not been run as a whole
+scan.
 
 What stays
 ----------

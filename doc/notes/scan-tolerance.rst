@@ -1,10 +1,10 @@
 Field scan tolerance
 ====================
 
-The simulator's share of a unit's error must stay within 5 uV of Vn at the worst corner.
-``make tolerance`` shows it: it runs the signoff scan at ``TOLERANCE_CORNER`` (ff by default)
-three times and prints the largest per-unit shift of Vn and of the read dCn/<C> against the first
-run.
+The simulator's share of a unit's error must stay within 5 uV of Vn at every corner, on the
+extracted array. ``make tolerance`` shows it: it runs the signoff scan at tt, ss and ff side by
+side, once for each run below, and prints the largest per-unit shift of Vn and of the read
+dCn/<C> against the chosen run. The settings are kept in the ``TOLERANCES`` table of the scan.
 
 .. list-table::
    :header-rows: 1
@@ -15,14 +15,14 @@ run.
      - Simulator options
    * - chosen
      - digital
-     - reltol = 5e-4, vntol = 1 uV, abstol = 1 pA, chgtol = 1e-14, trtol = 1
+     - trapezoidal, reltol = 5e-4, vntol = 1 uV, abstol = 1 pA, chgtol = 5e-16, trtol = 1
    * - half
      - digital
      - every value of the chosen run halved, trtol = 0.5
    * - analog_clock
      - analog
-     - reltol = 1e-4, otherwise as chosen, with the tester clock as a 1 ns ramp into the
-       sequencer's input bridge
+     - reltol = 5e-5, chgtol = 1e-15, otherwise as chosen, with the tester clock as a 1 ns ramp
+       into the sequencer's input bridge
 
 The half run covers the tolerance and the analog run covers the digital clock with its
 breakpoints, the only other setting that saves time. The runs are kept in build/tolerance.
@@ -30,63 +30,165 @@ breakpoints, the only other setting that saves time. The runs are kept in build/
 Record
 ------
 
-``make tolerance`` at tt, commit d968809, schematic array (the drawn array is not in this commit).
-The worst error of about 0.036 % is unit 0, whose first pair is disturbed by the bias block in
-power-down with 5 pF on its input, and it is the same in all three runs.
+The chosen and half runs of ``make tolerance`` at commit 7f4b97a, on the extracted array, with
+the three corners side by side. The analog_clock run of that command was stopped before it ended
+and was not made at this setting.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 16 18 22
+   :widths: 12 14 12 14 12 18
 
-   * - Run
+   * - Corner
+     - Run
      - CPU
      - Time points
      - Worst error
-   * - chosen
-     - 232 s
-     - 22,802
-     - 0.0359 %
-   * - half
-     - 352 s
-     - 37,204
-     - 0.0359 %
-   * - analog_clock
-     - 495 s
-     - 64,075
-     - 0.0361 %
+     - Largest shift of Vn
+   * - tt
+     - chosen
+     - 367 s
+     - 36,301
+     - 0.0055 %
+     -
+   * - tt
+     - half
+     - 699 s
+     - 62,333
+     - 0.0050 %
+     - +2.58 uV (unit 7)
+   * - ss
+     - chosen
+     - 383 s
+     - 36,710
+     - 0.0452 %
+     -
+   * - ss
+     - half
+     - 740 s
+     - 61,587
+     - 0.0445 %
+     - -3.35 uV (unit 9)
+   * - ff
+     - chosen
+     - 359 s
+     - 36,390
+     - 0.0151 %
+     -
+   * - ff
+     - half
+     - 709 s
+     - 61,183
+     - 0.0149 %
+     - +1.28 uV (unit 2)
+
+The mean shift of Vn over the units was +1.53 uV at tt, -0.81 uV at ss and +0.42 uV at ff, so the
+simulator's share is within 5 uV at every corner. The worst error is unit 8 at every corner, the
+same in both runs, and it is the array's (see the array charge note). Unit 9, which read -0.021 %
+at ss with the earlier setting, reads -0.0036 % now.
+
+Charge tolerance on the extracted array
+---------------------------------------
+
+With the earlier setting (reltol = 2.5e-4, chgtol = 1e-14, trtol = 1) the extracted array's half
+run at ss moved every Vn by -11.4 uV and unit 9 by +42.6 uV (``signoff sim
+signoff/lifecapmonitor.toml scan --corner ss --samples 0`` with ``LIFECAP_SCAN_TOLERANCE`` set to
+chosen and to half, commit 103f798, extracted array). Unit 9 read -0.021 % in the chosen run.
+
+The cause was found in short slices of the same ss deck: the sequencer's select outputs were
+reordered so that units 0, 8 and 9 were measured first, and the transient stopped after their
+three pairs. The slice gave the same shifts as the whole scan (unit 9 +43.2 uV, units 0 and 8
+-12.3 and -11.1 uV), so the shift belongs to the tile and not to its place in the scan.
+Waveforms of unit 9's plates, the summing net and the OTA output, compared tick by tick, showed
+that the whole difference arises in two ticks of each half:
+
+- the tick where the feedback reset is released and the top-plate switch opens in the same
+  nanosecond, after which the top plate is held by capacitors alone;
+- the tick where the hold switch closes and the bottom plate moves to Vcm.
+
+In unit 9's Vcm half the isolated top plate already sat 43 uV apart between the two runs before
+the hold switch closed. The top-plate switch's gate drive kicks both plates by about 30 mV, and
+the charge that stays on the floating plate depends on how finely that edge is integrated. Every
+Vcm half of the other units moved by +16 uV at the transfer tick, against +4 uV for the Vref1
+halves, which is the common shift.
+
+The time step across that edge is set by the charge part of the truncation-error test. A charge
+below chgtol gets an allowance proportional to reltol times chgtol, and nearly every charge in
+the extracted array is that small: the 2,961 wiring capacitors are 1 aF to 0.6 pF, and the MIM
+unit carries almost no charge in its Vcm half. The schematic carries only estimated wire loads,
+which fits its half run having moved no unit by more than 0.34 uV at tt. Halving reltol
+alone or chgtol alone, each of which halves that product, took unit 9 most of the way to the half
+run (+46 and +50 uV), while the gear rule at the same tolerance left 11 uV. Lowering chgtol
+twentyfold while doubling reltol cuts the charge allowance tenfold and loosens the Newton and
+current tests, which are not what limits the step here.
+
+Slices at ss, three pairs (units 0, 8 and 9), on a throw-away copy of the scan deck of commit
+103f798 with the extracted array. The shift is the half run's Vn minus the run's, or where no half
+run was made, the Vn of the last row's half run minus the run's. The CPU times are single runs
+with four to eight other simulations on the machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 22 30
+   :widths: 40 10 10 10 30
 
-   * - Against chosen
-     - Largest shift of Vn
-     - Mean shift of Vn
-     - Largest shift of dCn/<C>
-   * - half
-     - 0.34 uV (unit 10)
-     - -0.33 uV
-     - 0.00002 % (0.06 uV)
-   * - analog_clock
-     - 1.47 uV (unit 4)
-     - +0.27 uV
-     - 0.00040 % (1.2 uV)
+   * - Options
+     - CPU
+     - Time points
+     - Rejected
+     - Shift of units 0, 8, 9
+   * - trapezoidal, reltol 2.5e-4, chgtol 1e-14
+     - 52 s
+     - 5,739
+     - 1,254
+     - -12.3, -11.1, +43.2 uV
+   * - gear order 2, reltol 2.5e-4, chgtol 1e-14 (four pairs)
+     - 77 s
+     - 9,478
+     - 2,202
+     - +0.1, +1.1, -11.2 uV
+   * - trapezoidal, reltol 1.25e-4, chgtol 1e-14
+     - 57 s
+     - 6,927
+     - 1,598
+     - +0.8, +0.4, -3.0 uV
+   * - trapezoidal, reltol 2.5e-4, chgtol 5e-15
+     - 54 s
+     - 6,593
+     - 1,539
+     - -4.3, -6.0, -7.7 uV
+   * - trapezoidal, reltol 2.5e-4, chgtol 1e-15
+     - 68 s
+     - 8,855
+     - 2,097
+     - -1.0, +0.2, -1.8 uV
+   * - trapezoidal, reltol 2.5e-4, chgtol 5e-16, trtol 2 (xtrtol)
+     - 62 s
+     - 7,963
+     - 1,792
+     - +0.8, -2.8, -1.1 uV
+   * - trapezoidal, reltol 1e-3, chgtol 2.5e-16
+     - 58 s
+     - 7,204
+     - 1,591
+     - +0.8, -1.2, +4.1 uV
+   * - trapezoidal, reltol 5e-4, chgtol 5e-16 (chosen)
+     - 61 s
+     - 7,962
+     - 1,788
+     - +0.2, -2.4, -1.6 uV
 
-The chosen and half runs were also made at ss and ff with the same command and the SIGNOFF_*
-variables of a signoff run folder at that corner. The largest shift of Vn was 0.17 uV at ss and
-0.18 uV at ff, so tt is the worst corner and the target's default.
+Every half run of these rows agreed with the last row's half run within 2.1 uV on each unit, so
+they all converge on one answer. The gear row's half run is the gear setting halved, and the gear
+rule left 11 uV on unit 9 for 30 % more time points. Once chgtol was low, a looser reltol lost
+little accuracy, because the charge allowance sets the step in the switching ticks, but at
+reltol 1e-3 unit 9 was already 4.1 uV away. The chosen setting keeps the product of reltol and
+chgtol at 2.5e-19 C with reltol at 5e-4.
 
-Why not looser
---------------
+Schematic history
+-----------------
 
-An error proportional to reltol is made in every charge transfer, because the Newton iteration
-stops once the currents agree within reltol. All sixteen units transfer nearly the same charge,
-so this part moves every Vn alike and cancels in dCn/<C>, while the part that differs between
-units stayed within 0.6 uV in every pair of runs below. The common part is what limits the
-tolerance. With a trtol above 1 (through xtrtol) it did not shrink with the tolerance but jumped
-from run to run. Full scans at ss on the schematic, from a throw-away copy of the netlist with the
-bias block that keeps its input branch on in power-down, gave these shifts of the mean Vn against
-reltol = 1.25e-4 and trtol = 0.5:
+On the schematic array the tolerance was chosen against the common shift of every Vn, which
+the Newton iteration leaves in each charge transfer. Full scans at ss on the schematic gave these
+shifts of the mean Vn against reltol = 1.25e-4 and trtol = 0.5, all at chgtol = 1e-14:
 
 .. list-table::
    :header-rows: 1
@@ -117,21 +219,6 @@ reltol = 1.25e-4 and trtol = 0.5:
      - 185 s
      - 31,292
 
-At reltol = 5e-4 and trtol = 1 the same scan at tt moved every Vn by 4.4 to 5.5 uV against its
-half run, which is why the chosen reltol is 2.5e-4. The analog clock itself is not exact: at ff
-and reltol 1e-4 it moved single units by up to 4.8 uV against a digital-clock scan at reltol 1e-3,
-and at reltol 5e-4 by up to 14 uV against one at 2.5e-5 (first three units only), which is why its
-run uses reltol 5e-5.
-
-Extracted array
----------------
-
-This commit simulates the schematic array. In a throw-away copy of the project with the drawn
-array's extraction and the repaired bias block, the chosen and half runs at ss gave a mean shift
-of Vn of -11.4 uV, and unit 9 moved by +42.6 uV because its Vcm half alone moved by -54 uV
-against the other Vcm halves. That is over the budget, so ``make tolerance`` must be run again on
-the extracted array at ss as well as at tt. In the same copy unit 8 read +0.046 % at ss in both
-runs, +0.005 % at tt and -0.014 % at ff against the read-back of its MIM. With the analog clock at
-the chosen tolerance it read +0.042 % at ss (419 s of CPU), so the digital clock is not its
-cause. Units 8 and 9 carry 0.46 and 0.50 fF from their sel line to the OTA output and 1.40 fF
-from their bottom plate, against 0.06 to 0.09 fF and 0.97 fF in most other tiles.
+With a trtol above 1 (through xtrtol) the shift did not shrink with the tolerance but jumped from
+run to run. At reltol 2.5e-4 the schematic's half run moved no unit by more than 0.34 uV at tt
+(``make tolerance`` at tt, commit d968809), which the extracted array did not repeat.
