@@ -152,7 +152,7 @@ The chosen setting misses the 5 minute target by 42 s at ss. The earlier setting
 setting tried here meets both targets. In the three-pair slices of the tolerance note, reltol =
 1.25e-4 with chgtol = 1e-14 took 13 % fewer time points than the chosen setting and left unit 9
 3 uV from the converged answer, and its own half run moved units 0, 8 and 9 by +2.0, +1.7 and
--2.0 uV, so it is the nearest candidate. It has not been run through ``make tolerance``.
+-2.0 uV, so it is the nearest candidate. It has not been run through ``make tolerance`` or signoff.
 
 What stays
 ----------

@@ -124,7 +124,9 @@ current tests, which are not what limits the step here.
 Slices at ss, three pairs (units 0, 8 and 9), on a throw-away copy of the scan deck of commit
 103f798 with the extracted array. The shift is the half run's Vn minus the run's, or where no half
 run was made, the Vn of the last row's half run minus the run's. The CPU times are single runs
-with four to eight other simulations on the machine.
+with four to eight other simulations on the machine. The slices ran by plain ngspice without the
+start-up file that signoff gives its runs (``ngbehavior=hsa``), and their Vn lie about 5 uV from
+those of the signoff scan, so slices are compared only with slices.
 
 .. list-table::
    :header-rows: 1
