@@ -152,7 +152,10 @@ The chosen setting misses the 5 minute target by 42 s at ss. The earlier setting
 setting tried here meets both targets. In the three-pair slices of the tolerance note, reltol =
 1.25e-4 with chgtol = 1e-14 took 13 % fewer time points than the chosen setting and left unit 9
 3 uV from the converged answer, and its own half run moved units 0, 8 and 9 by +2.0, +1.7 and
--2.0 uV, so it is the nearest candidate. It has not been run through ``make tolerance`` or signoff.
+-2.0 uV, so it is the nearest candidate. As a whole scan at ss, by plain ngspice on the deck of commit 103f798
+without signoff's start-up file, it took 245 s of CPU (31,468 time points, 7,239 rejected, load
+8 to 9), and its half run moved no unit by more than 2.2 uV (unit 2, mean +1.8 uV). It has not
+been run through ``make tolerance`` or signoff, nor at tt and ff.
 
 What stays
 ----------
