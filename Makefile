@@ -6,6 +6,8 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_1v98_cold,ff_1v62_hot,ss_1v62_hot,ss_rc_low_1v62_cold,ff_rc_high_1v98_hot
 CROSSING_BENCHES := ota_stability buffer_stability noise droop power wakeup
 MISMATCH_SAMPLES := 16
+# commit of a record's run, with a mark when the tree differs from it
+RUN_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD || echo 'with uncommitted changes'; } | paste -sd ' '
 TOLERANCE_CORNERS ?= tt,ss,ff
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
@@ -70,7 +72,7 @@ plots: tools all
 # each block's shortest testbench at the crossings of the ranges, outside CI; a missed row is
 # recorded in doc/crossings.rst and fails the target
 crossings: all
-	@status=0; \
+	@status=0; mkdir -p build/crossings; $(RUN_COMMIT) > build/crossings/commit.txt; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings/monitor.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$bench || status=1; \
@@ -82,7 +84,7 @@ crossings: all
 
 # fixed-seed mismatch samples of the field scan at tt, outside CI
 mismatch: all
-	@status=0; \
+	@status=0; mkdir -p build; $(RUN_COMMIT) > build/mismatch.commit.txt; \
 	signoff sim $(CONFIG) scan --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch || status=1; \
 	$(PYTHON) benches/record_report.py mismatch --samples $(MISMATCH_SAMPLES) || status=1; \
 	exit $$status

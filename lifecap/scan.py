@@ -32,12 +32,13 @@ MARK_LEAD = 10e-12
 # With XSPICE devices in the deck ngspice replaces a trtol above 1 by 1, or by the integer xtrtol
 # if that is set, so a trtol above 1 must be a whole number.
 #
-# The charge tolerance is the one that binds on the extracted array. A top plate that is isolated
+# The charge part of the truncation-error test binds on the extracted array. An isolated top plate
 # holds its sample on capacitors alone, and every charge below chgtol gets an error allowance set by
-# reltol times chgtol, so chgtol sits far below the ngspice default of 1e-14.
+# reltol times chgtol. reltol = 1.25e-4 at the default chgtol met the 5 uV share at every corner
+# with fewer time points than a lower chgtol at a looser reltol.
 TOLERANCES = {
-    "chosen": {"reltol": 5e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 5e-16, "trtol": 1},
-    "half": {"reltol": 2.5e-4, "vntol": 5e-7, "abstol": 5e-13, "chgtol": 2.5e-16, "trtol": 0.5},
+    "chosen": {"reltol": 1.25e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14, "trtol": 1},
+    "half": {"reltol": 6.25e-5, "vntol": 5e-7, "abstol": 5e-13, "chgtol": 5e-15, "trtol": 0.5},
     "tight": {"reltol": 5e-5, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-15, "trtol": 1},
 }
 CLOCKS = ("digital", "analog")

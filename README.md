@@ -61,34 +61,41 @@ over the 5 minute target. Inside the CI run, with eight scans at a time, each sc
 
 | Command | What it does |
 |---|---|
-| `make scan` | field scan of the sixteen units at typical on transistors, with the sequencer in the loop; prints each unit's set, true and read ΔCn/<C>, its error and the worst error (`CORNER=ss` or `ff` for the others) |
+| `make scan` | field scan of the sixteen units on transistors with the extracted array and the sequencer in the loop, through `signoff sim signoff/lifecapmonitor.toml scan --corner $(CORNER) --samples 0`; prints each unit's set, true and read ΔCn/<C>, its error and the worst error (`CORNER=ss` or `ff` for the others) |
 | `make test` | the sequencer's Icarus testbench and the Python tests of the measurement code |
-| `make` | builds the sequencer for co-simulation and its testbench |
-| `make plots` | regenerates the datasheet plots in doc/plots (needs matplotlib, installed on first use) |
-| `make signoff` | `signoff run` of the whole configuration |
+| `make` | builds the sequencer for co-simulation, its testbench and the array's layout (build/gds/lifecap_array.gds) |
+| `make layout` | the array's layout from layout/lifecap_array.py (klayout.db) |
+| `make layout-plot` | redraws doc/plots/lifecap_array_layout.png from the built layout |
+| `make plots` | redraws doc/plots/scan_waveform.png from a signoff scan at tt (needs matplotlib, installed on first use) |
+| `make tolerance` | the scan at tt, ss and ff at its tolerance, at half of it and with an analog tester clock, printing the largest per-unit shift (about 25 minutes on 8 cores) |
+| `make mismatch` | 16 fixed-seed mismatch samples of the scan at tt, written to doc/mismatch.rst |
+| `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
+| `make signoff` | `signoff run` of both configurations |
 
-Both `make scan` and `make test` install what they need on a fresh machine (pytest is installed
-with pip on first use).
+`make scan`, `make test` and `make` install what they need on a fresh machine (pytest with pip,
+and the klayout module if the machine's `PYTHON_EXE` has none).
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with pytest, the
-sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
-specification from the project's own benches (`signoff help`). The last line of `signoff run`
-is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`, which CI prints.
+klayout Python module (the machine's `PYTHON_EXE` has it), Magic and Netgen (used by signoff for
+DRC, LVS and extraction), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command
+that judges every row of the specification from the project's own benches (`signoff help`). The
+last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: lifecap_array, lifecap_ota, lifecap_buffer, lifecap_bias, and lifecap_top, which joins them with the sequencer's output drivers |
+| layout/ | the array's klayout.db layout script and the script that draws its picture |
 | rtl/ | lifecap_sequencer.sv |
-| benches/ | ngspice testbenches of the sign-off rows, and the sequencer's d_cosim wrapper |
-| lifecap/ | measurement code: unit editing, record reading, ΔCn/<C>, the field scan bench and the waveform plot |
-| tests/ | Python tests with their inputs in tests/cases, the sequencer's Icarus testbench |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | datasheet, design review table, design notes, plots |
+| benches/ | ngspice testbenches of the sign-off rows, the sequencer's d_cosim wrapper, the crossing corners and the generator of the records of runs too long for CI |
+| lifecap/ | measurement code: unit editing, record reading, ΔCn/<C>; the command testbenches (scan, droop, array charge), the tolerance run and the waveform plot |
+| tests/ | Python tests with their inputs in tests/cases, the sequencer's Icarus testbench, the planted faults in tests/faults |
+| signoff/ | the two sign-off configurations (lifecapmonitor of kind models, lifecap_array of kind analog), the copied limits and the pending list |
+| doc/ | datasheet, design review table, design notes, crossings and mismatch records, plots |
 
 The reference for the measurement is "A Precision Mismatch Measurement Technique for Integrated
 Capacitor Array Using a Switched Capacitor Amplifier", section II.A.
