@@ -93,10 +93,10 @@ ahead of a step that is later rejected (see the note on d_cosim time reversal). 
 takes about 10 time points at reltol 2.5e-4, against 40 before. The tester pin, the edges of
 rst_n and wake, the 16 MHz clock, the sequencer's output bridges and every row are unchanged.
 
-On the extracted array the scan runs at reltol = 5e-4 and chgtol = 5e-16 with the trtol that
-ngspice uses for XSPICE decks (1). The earlier reltol = 2.5e-4 with the default chgtol of 1e-14
-was faster but moved unit 9 by 43 uV against its half run at ss (see the tolerance note). The low
-chgtol costs about 40 % more time points, nearly all of them in the ticks where the phases switch.
+On the extracted array the scan runs at reltol = 1.25e-4 with the default chgtol (1e-14) and the
+trtol that ngspice uses for XSPICE decks (1), which keeps the simulator's share within 5 uV at
+every corner (see the tolerance note). The settings tried on the way are in the table, every row on
+the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -107,55 +107,52 @@ chgtol costs about 40 % more time points, nearly all of them in the ticks where 
      - CPU
      - Time points
      - Rejected
-     - Iterations
+     - Load
    * - ss
      - reltol 2.5e-4, chgtol 1e-14
      - 300 s
      - 26,185
      - 5,747
-     - 87,050
-   * - tt
-     - chosen
-     - 367 s
-     - 36,301
-     - 7,939
-     - 108,804
+     - 4 to 8
    * - ss
-     - chosen
-     - 383 s
-     - 36,710
-     - 8,281
-     - 111,770
-   * - ff
-     - chosen
-     - 359 s
-     - 36,390
-     - 8,055
-     - 109,265
-   * - ss, alone
-     - chosen
+     - reltol 5e-4, chgtol 5e-16
      - 342 s
      - 36,710
      - 8,281
-     - 111,770
+     - 1 to 2
+   * - tt
+     - reltol 5e-4, chgtol 5e-16
+     - 428 s
+     - 37,103
+     - 8,370
+     - about 11
+   * - tt
+     - chosen, reltol 1.25e-4, chgtol 1e-14
+     - 329 s
+     - 30,548
+     - 6,348
+     - about 11
+   * - ss
+     - chosen
+     - 333 s
+     - 31,354
+     - 6,958
+     - about 11
+   * - ff
+     - chosen
+     - 301 s
+     - 29,253
+     - 5,858
+     - about 11
 
-Every row is the extracted array. The first row comes from ``signoff sim
-signoff/lifecapmonitor.toml scan --corner ss --samples 0`` at commit 103f798, run beside its half
-run and other simulations (load 4 to 8 on 8 cores). The chosen rows at tt, ss and ff come from the
-chosen run of ``make tolerance`` at commit 7f4b97a, three scans side by side with other jobs on
-the machine. The last row is the same ``signoff sim`` scan at ss and commit 7f4b97a with no other
-scan of this project running (load 1 to 2 for most of the run, other simulations starting near
-its end). The results of the two ss runs at this setting were identical.
-
-The chosen setting misses the 5 minute target by 42 s at ss. The earlier setting stays within it
-(300 s at ss even beside other jobs) but misses the tolerance target by a factor of eight, so no
-setting tried here meets both targets. In the three-pair slices of the tolerance note, reltol =
-1.25e-4 with chgtol = 1e-14 took 13 % fewer time points than the chosen setting and left unit 9
-3 uV from the converged answer, and its own half run moved units 0, 8 and 9 by +2.0, +1.7 and
--2.0 uV, so it is the nearest candidate. As a whole scan at ss, by plain ngspice on the deck of commit 103f798
-without signoff's start-up file, it took 245 s of CPU (31,468 time points, 7,239 rejected, load
-8 to 9), and its half run moved no unit by more than 2.2 uV (unit 2, mean +1.8 uV). It has not
-been run through ``make tolerance`` or signoff, nor at tt and ff.
+The first row is ``signoff sim signoff/lifecapmonitor.toml scan --corner ss --samples 0`` at commit
+103f798, whose half run moved unit 9 by 43 uV. The second is the same command at commit 7f4b97a
+with no other scan of this project running; that setting then moved unit 7 by 5.55 uV at ss on the
+final drawn array. The third row is the chosen run of ``make tolerance`` at commit a68aa0c, and the
+last three are the chosen runs of the tolerance note's record on the final drawn array, with eleven
+simulations sharing the eight cores. A scan of the chosen setting has not been timed alone, so the
+5 minute target is not shown yet. Under that load the chosen setting took 301 to 333 s, and the
+same load raised the earlier setting from 342 s alone to 423 to 428 s.
 
 What stays
 ----------

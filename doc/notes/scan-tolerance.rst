@@ -15,7 +15,7 @@ dCn/<C> against the chosen run. The settings are kept in the ``TOLERANCES`` tabl
      - Simulator options
    * - chosen
      - digital
-     - trapezoidal, reltol = 5e-4, vntol = 1 uV, abstol = 1 pA, chgtol = 5e-16, trtol = 1
+     - trapezoidal, reltol = 1.25e-4, vntol = 1 uV, abstol = 1 pA, chgtol = 1e-14, trtol = 1
    * - half
      - digital
      - every value of the chosen run halved, trtol = 0.5
@@ -30,9 +30,12 @@ breakpoints, the only other setting that saves time. The runs are kept in build/
 Record
 ------
 
-The chosen and half runs of ``make tolerance`` at commit 7f4b97a, on the extracted array, with
-the three corners side by side. The analog_clock run of that command was stopped before it ended
-and was not made at this setting.
+The chosen setting and its half were run at tt, ss and ff on the drawn array of commit 614f584
+(extracted, capacitance only), each as ``signoff sim signoff/lifecapmonitor.toml scan --corner
+tt,ss,ff --samples 0 -j 3`` with the same values under the names candidate and candidate_half in a
+working copy of commit 3cf59f6, which were then made the table's chosen and half in commit e6a1f31.
+The two runs went side by side with five mismatch scans, so eleven simulations shared the eight
+cores and the CPU times are higher than a scan alone takes.
 
 .. list-table::
    :header-rows: 1
@@ -46,45 +49,50 @@ and was not made at this setting.
      - Largest shift of Vn
    * - tt
      - chosen
-     - 367 s
-     - 36,301
-     - 0.0055 %
+     - 329 s
+     - 30,548
+     - 0.0025 %
      -
    * - tt
      - half
-     - 699 s
-     - 62,333
-     - 0.0050 %
-     - +2.58 uV (unit 7)
+     - 550 s
+     - 51,874
+     - 0.0026 %
+     - 0.99 uV (unit 1)
    * - ss
      - chosen
-     - 383 s
-     - 36,710
-     - 0.0452 %
+     - 333 s
+     - 31,354
+     - 0.0023 %
      -
    * - ss
      - half
-     - 740 s
-     - 61,587
-     - 0.0445 %
-     - -3.35 uV (unit 9)
+     - 554 s
+     - 52,703
+     - 0.0023 %
+     - 1.60 uV (unit 0)
    * - ff
      - chosen
-     - 359 s
-     - 36,390
-     - 0.0151 %
+     - 301 s
+     - 29,253
+     - 0.0034 %
      -
    * - ff
      - half
-     - 709 s
-     - 61,183
-     - 0.0149 %
-     - +1.28 uV (unit 2)
+     - 540 s
+     - 50,378
+     - 0.0029 %
+     - 3.28 uV (unit 7)
 
-The mean shift of Vn over the units was +1.53 uV at tt, -0.81 uV at ss and +0.42 uV at ff, so the
-simulator's share is within 5 uV at every corner. The worst error is unit 8 at every corner, the
-same in both runs, and it is the array's (see the array charge note). Unit 9, which read -0.021 %
-at ss with the earlier setting, reads -0.0036 % now.
+The largest shift is 3.28 uV at ff, so the simulator's share is within 5 uV at every corner. The
+analog-clock run was not made at this setting. On the schematic it moved no unit by more than
+1.47 uV against the digital clock.
+
+The setting found first on the extracted array (reltol = 5e-4, chgtol = 5e-16) was run the same way
+by ``make tolerance`` at commit a68aa0c on the same drawn array. Its half run moved unit 7 by
+5.55 uV at ss, over the budget, and it took 423 to 428 s at the three corners under a similar load,
+so it was replaced. The earlier drawn array of commit 103f798, with the same setting, had given at
+most 3.35 uV (``make tolerance`` at commit 7f4b97a).
 
 Charge tolerance on the extracted array
 ---------------------------------------
