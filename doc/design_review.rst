@@ -144,8 +144,9 @@ by rerunning its CI on a clean clone. Each case below was shown on that circuit.
        the bridge's crossing time moved with the step. trtol above 1 was found to have no effect
        in a deck with XSPICE devices. The tolerances were chosen by a run at half of them.
      - ``make tolerance``: the scan at every corner at the chosen tolerance, at half of it, and
-       with the analog clock, with the largest per-unit shift. Record in
-       doc/notes/scan-tolerance.rst.
+       with the analog clock, with the largest per-unit shift. On the drawn array the half run
+       moved no unit by more than 3.28 uV (ff), recorded in doc/notes/scan-tolerance.rst. The
+       analog-clock run on the drawn array stands in signoff/pending.
    * - L2
      - The noise testbench's DC loop held V(sum) - V(ota_out) = vlevel, so its high hold run
        sat at ota_out = 0.6 V, and the 1.2 V level was never simulated.
@@ -235,3 +236,24 @@ Cases found while mending the first whole circuit
      - serious, for the layout
      - The top plate is reached through a small metal 4 patch at the capm edge.
      - doc/notes/layout-unit-parallel-capacitance.rst, array_charge_match.
+   * - M4
+     - On the extracted array the scan's half run moved unit 9 by 43 uV at ss, because nearly
+       every charge there lies below chgtol and the error allowance of the truncation test is set
+       by reltol times chgtol. An isolated top plate keeps what that test lets through.
+     - serious, for the scan
+     - reltol 1.25e-4 at the default chgtol, chosen by half runs at every corner.
+     - ``make tolerance``, doc/notes/scan-tolerance.rst.
+   * - M5
+     - On the first drawn array the feedback site's four inputs ran under unit 8's bottom plate
+       only, so unit 8 read 0.044 % at ss in the array's charge row and 0.045 % in the scan.
+     - serious, for the layout
+     - The inputs run the width of every core row, like the select lines, with a grounded riser
+       between the feedback site's reset wiring and its neighbour, and the dummies carry the
+       risers that a unit has.
+     - array_charge_match at every corner, doc/notes/layout-feedback-site-coupling.rst.
+   * - M6
+     - The OTA stability testbench stopped at the first step of its hold transient at two corner
+       crossings, so the row gave no figure there.
+     - minor, for the testbench
+     - 1 Ohm in series with the DC loop inductor.
+     - The project row ota_phase_margin_ff_low_supply, doc/notes/ota-stability-step-start.rst.
