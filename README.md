@@ -23,39 +23,49 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 
 ## Results
 
-Every figure below comes from the schematic: hand-written transistor netlists with junction
-areas and estimated wire loads, since nothing is drawn or extracted yet. All of them are from one
-run, `.ci/run` on a clean clone of commit 99c1b41 (the circuits and benches of this commit), whose
-`signoff run signoff/lifecapmonitor.toml` ended SIGNOFF OPEN with every failing row on the
-pending list. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 85 C). The
-noise rows are .noise estimates at 85 C at each corner.
+Every figure below is from one run, `.ci/run` on a clean clone of commit e6a1f31 (the circuits,
+layout and benches of this commit), whose `signoff run` ended SIGNOFF PASS for lifecap_array and
+was still to end for lifecapmonitor when this table was written, with the one missed row below on
+the pending list. In every testbench that contains the array, the array is its extracted layout
+(capacitance only) and the OTA, buffer and bias block are schematics with junction areas and
+estimated wire loads; signoff names such a run "on the schematic". buffer_phase_margin has no
+array and is schematic only. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V,
+85 C). The noise rows are .noise estimates at 85 C.
 
-| Row | Limit | Worst | At | Range over the run | Bench |
-|---|---|---|---|---|---|
-| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0018 % | tt | | scan |
-| function_corners | ≤ 0.02 % | 0.0072 % | ff | 0.0017 to 0.0072 % | scan |
-| unit_error, transistor and MIM mismatch, 4 samples a corner (the row wants the extracted array) | ≤ 0.02 % | 0.0093 % | ff, sample 1 | 0.0023 to 0.0093 % | scan |
-| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0017 % | ss | | scan |
-| noise per CDS result | ≤ 250 µVrms | 195 µV | ff | 174 to 195 µV | noise |
-| noise_sampled_unit, project row | ≥ 40 µV | 58 µV | ss | 58 to 68 µV | noise |
-| wakeup, to the first CDS pair | ≤ 3 µs | 2.63 µs | tt | 2.626 to 2.626 µs | wakeup |
-| droop, held output over 20 µs | ≤ 100 µV | 11 µV | ff | | droop |
-| pd_current, vdda, bench bias off | ≤ 500 nA | 8.7 nA | ff | | power |
-| active_current, bias counted | ≤ 1.0 mA | 0.370 mA | tt | | power |
-| ota_phase_margin, hold | ≥ 60° | 84.5° | ff | 84.5 to 96.6° | ota_stability |
-| ota_reset_phase_margin (β = 1), project row | ≥ 60° | 68.4° | tt | 68.4 to 69.8° | ota_stability |
-| buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 72.9° | ff | 72.9 to 90.9° | buffer_stability |
+| Row | Limit | Worst | At | Range over the run | Bench | Array |
+|---|---|---|---|---|---|---|
+| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0025 % | tt | | scan | extracted |
+| function_corners | ≤ 0.02 % | 0.0034 % | ff | 0.0023 to 0.0034 % | scan | extracted |
+| unit_error, transistor and MIM mismatch, 4 samples a corner | ≤ 0.02 % | **0.0229 %, missed** | ss, sample 4 | 0.0043 to 0.0229 % | scan | extracted |
+| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0023 % | ss | | scan | extracted |
+| noise per CDS result | ≤ 250 µVrms | 204 µV | ff | 178 to 204 µV | noise | extracted |
+| noise_sampled_unit, project row | ≥ 40 µV | 58 µV | ss | 58 to 68 µV | noise | extracted |
+| noise_high_level, project row | ≤ 10 mV | 0.046 mV | ss | 0.033 to 0.046 mV | noise | extracted |
+| wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.63 µs | tt | 2.6262 to 2.6263 µs | wakeup | extracted |
+| droop, held output over 20 µs | ≤ 100 µV | 10 µV | ff | | droop | extracted |
+| pd_current, vdda, bench bias off | ≤ 500 nA | 8.8 nA | ff | | power | extracted |
+| active_current, bias counted, sequencer not | ≤ 1.0 mA | 0.372 mA | tt | | power | extracted |
+| ota_phase_margin, hold | ≥ 60° | 84.9° | ff | 84.9 to 95.0° | ota_stability | extracted |
+| ota_reset_phase_margin (β = 1), project row | ≥ 60° | 66.8° | tt | 66.8 to 68.1° | ota_stability | extracted |
+| ota_phase_margin_ff_low_supply, project row (ff, 1.62 V, 85 C) | ≥ 60° | 86.2° | ff, 1.62 V | | ota_stability | extracted |
+| buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 72.9° | ff | 72.9 to 90.9° | buffer_stability | none |
+| array_charge_match, the array alone (signoff/lifecap_array.toml) | ≤ 0.005 % | 0.0013 % | ss | 0.00047 to 0.0013 % | array_charge | extracted |
+| lifecap_array DRC (KLayout deck and Magic), LVS | 0 errors, match | 0, match | | | | drawn |
+| lifecap_array.area_um2 | reported | 30,524 µm² | | | | drawn |
 
-The power testbench also prints the vccd current in power-down, which carries the tile gating and
-the drivers and has no limit (10.2 nA at ff, from `signoff sim signoff/lifecapmonitor.toml power --corner ff` on the same
-circuits and testbench). The readout
-model, the sequencer's own benches and its flow, and the extracted array are not built yet and
-stand in `signoff/pending`.
+Both planted faults of the run were caught: bias_pulldown_on_pin by the wakeup row at every
+corner, and top_strap_beside_out by array_charge_match. The unit_error miss is one of its twelve
+mismatch samples and is listed in `signoff/pending`; its cause is not traced yet.
 
-Run times on this machine: one field scan at tt took 372 s of ngspice CPU time on one thread
-when run alone (`signoff sim signoff/lifecapmonitor.toml scan --corner tt --samples 0`), which is
-over the 5 minute target. Inside the CI run, with eight scans at a time, each scan took 390 to
-531 s. The whole `.ci/run` took 17 min 39 s on 8 cores.
+Records of runs outside CI: `make tolerance` (doc/notes/scan-tolerance.rst, largest shift at half
+the tolerance 3.28 µV at ff on the drawn array), `make mismatch` (doc/mismatch.rst, 16 samples at
+tt, worst 0.0161 %, at the earlier tolerance of commit a68aa0c) and `make crossings`
+(doc/crossings.rst, not yet regenerated at this commit, see below).
+
+Scan CPU time: inside the CI run, with eight scans and the array's runs sharing the eight cores,
+each scan took 331 to 394 s of ngspice CPU on one thread (29,200 to 31,700 time points). A scan
+at the chosen tolerance has not been timed alone, so the 5 minute target is not shown and stands
+in `signoff/pending` (doc/notes/scan-cpu-time.rst).
 
 ## Use
 
