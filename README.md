@@ -25,8 +25,8 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 
 Every figure below is from one run, `.ci/run` on a clean clone of commit e6a1f31 (the circuits,
 layout and benches of this commit), whose `signoff run` ended SIGNOFF PASS for lifecap_array and
-was still to end for lifecapmonitor when this table was written, with the one missed row below on
-the pending list. In every testbench that contains the array, the array is its extracted layout
+ended SIGNOFF FAIL for lifecapmonitor, because the one missed row below was not yet on that
+commit's pending list; it stands there now. The run took 24 min 23 s on 8 cores (1463 s). In every testbench that contains the array, the array is its extracted layout
 (capacitance only) and the OTA, buffer and bias block are schematics with junction areas and
 estimated wire loads; signoff names such a run "on the schematic". buffer_phase_margin has no
 array and is schematic only. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V,
