@@ -219,27 +219,24 @@ def hop(draw, start, end):
     draw.box("met1", x1 - 0.1, y1, x1 + 0.1, y0 + 0.1)
 
 
+def tap_strip(draw, implant, x0, x1, y, half_tap, half_implant):
+    draw.box("tap", x0 + 0.2, y - half_tap, x1 - 0.2, y + half_tap)
+    draw.box(implant, x0 + 0.075, y - half_implant, x1 - 0.075, y + half_implant)
+    draw.box("li", x0 + 0.2, y - 0.165, x1 - 0.2, y + 0.165)
+    x = x0 + 0.5
+    while x < x1 - 0.5:
+        draw.square("licon", x, y, 0.17)
+        draw.square("mcon", x, y, 0.17)
+        x += 0.5
+
+
 def row_wells(draw, x0, x1):
     # pfet well with its tap under the upper vccd line
     draw.box("nwell", x0, NWELL_LOW, x1, NWELL_HIGH)
-    draw.box("tap", x0 + 0.2, NTAP_ROW - 0.25, x1 - 0.2, NTAP_ROW + 0.25)
-    draw.box("nsdm", x0 + 0.075, NTAP_ROW - 0.375, x1 - 0.075, NTAP_ROW + 0.375)
-    draw.box("li", x0 + 0.2, NTAP_ROW - 0.165, x1 - 0.2, NTAP_ROW + 0.165)
-    x = x0 + 0.5
-    while x < x1 - 0.5:
-        draw.square("licon", x, NTAP_ROW, 0.17)
-        draw.square("mcon", x, NTAP_ROW, 0.17)
-        x += 0.5
+    tap_strip(draw, "nsdm", x0, x1, NTAP_ROW, 0.25, 0.375)
 
     # substrate tap under the vss line
-    draw.box("tap", x0 + 0.2, TAP_ROW - 0.27, x1 - 0.2, TAP_ROW + 0.27)
-    draw.box("psdm", x0 + 0.075, TAP_ROW - 0.395, x1 - 0.075, TAP_ROW + 0.395)
-    draw.box("li", x0 + 0.2, TAP_ROW - 0.165, x1 - 0.2, TAP_ROW + 0.165)
-    x = x0 + 0.5
-    while x < x1 - 0.5:
-        draw.square("licon", x, TAP_ROW, 0.17)
-        draw.square("mcon", x, TAP_ROW, 0.17)
-        x += 0.5
+    tap_strip(draw, "psdm", x0, x1, TAP_ROW, 0.27, 0.395)
 
 
 def tile_rails(draw):
