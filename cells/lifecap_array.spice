@@ -11,8 +11,11 @@ xhold_p top hold_b sum vccd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.
 * top plate to vcm
 xtop_nand sel reset_b vss vss vccd vccd top_on sky130_fd_sc_hd__nand2_1
 xtop_inv top_on vss vss vccd vccd top_b sky130_fd_sc_hd__inv_1
-xtop_n top top_on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; helps the pmos at tt and ff
-xtop_p top top_b vcm vccd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; ron 5 kohm at 0.9 V ss
+* small on purpose: the charge that this switch leaves on the top plate as it opens depends on
+* how stiffly the reference switch holds the bottom plate, which differs between the halves, and
+* on the gating cells' edge; its spread from unit to unit scales with the switch's size
+xtop_n top top_on vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; least width, helps the pmos at tt and ff
+xtop_p top top_b vcm vccd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ron 26 kohm at 0.9 V ss: 1.1 pF settles with 29 ns, 13 time constants in the six reset ticks
 
 * bottom plate to reference line
 xref_nand sel sample vss vss vccd vccd ref_b sky130_fd_sc_hd__nand2_1
