@@ -257,3 +257,12 @@ Cases found while mending the first whole circuit
      - minor, for the testbench
      - 1 Ohm in series with the DC loop inductor.
      - The project row ota_phase_margin_ff_low_supply, doc/notes/ota-stability-step-start.rst.
+   * - M7
+     - On the drawn array, ss mismatch sample 4 of the scan read 0.0229 % against 0.02 %. The
+       charge that the 5 um top-plate switch leaves on the isolated top plate depends on how
+       stiffly the reference switch holds the bottom plate, which differs between the halves, and
+       the tiles' gating edges and reference switches spread it by about 25 aC from unit to unit.
+     - serious, for the circuit
+     - The top-plate switch is small: pfet 1 um, nfet 0.42 um (26 kohm at ss, 13 time constants
+       in the reset ticks).
+     - unit_error with four mismatch samples a corner, doc/notes/unit-top-switch-spread.rst.

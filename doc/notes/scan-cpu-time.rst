@@ -150,9 +150,16 @@ The first row is ``signoff sim signoff/lifecapmonitor.toml scan --corner ss --sa
 with no other scan of this project running; that setting then moved unit 7 by 5.55 uV at ss on the
 final drawn array. The third row is the chosen run of ``make tolerance`` at commit a68aa0c, and the
 last three are the chosen runs of the tolerance note's record on the final drawn array, with eleven
-simulations sharing the eight cores. A scan of the chosen setting has not been timed alone, so the
-5 minute target is not shown yet. Under that load the chosen setting took 301 to 333 s, and the
-same load raised the earlier setting from 342 s alone to 423 to 428 s.
+simulations sharing the eight cores. Under that load the chosen setting took 301 to 333 s, and the same load raised the earlier
+setting from 342 s alone to 423 to 428 s.
+
+With the small top-plate switch (commit 27394c3), the three corners were run side by side on an
+otherwise idle machine (``signoff sim signoff/lifecapmonitor.toml scan --corner tt,ss,ff
+--samples 0 -j 3``): tt 337 s (30,165 time points, 6,282 rejected, 95,555 iterations), ss 331 s
+(30,786, 6,748, 99,849) and ff 335 s (28,843, 5,770, 91,099). So the chosen setting misses the
+5 minute target by 10 to 12 %. ngspice's ``rusage all`` of the tt run gives 3.5 ms per Newton
+iteration: matrix load 186 s, factorisation 98 s, solve 24 s and truncation 12 s of the 335 s
+transient.
 
 What stays
 ----------

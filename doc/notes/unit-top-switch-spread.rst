@@ -100,3 +100,9 @@ of the kit model); with the 1.1 pF unit that is 29 ns, 13 time constants in the 
 
 The smaller devices carry their own larger Vt mismatch in these runs (the kit scales it with
 the device area).
+
+With the small switch, the field scan at ss
+(``signoff sim signoff/lifecapmonitor.toml scan --corner ss --samples 4 -j 5``, extracted array,
+the tree of commit 27394c3) read 0.0024 % nominal and 0.0046 to 0.0077 % over mismatch samples
+1 to 4 (sample 4: 0.0077 %, was 0.0229 %). tt and ff, and the sixteen tt samples of
+``make mismatch``, are in their own records.
