@@ -159,7 +159,9 @@ otherwise idle machine (``signoff sim signoff/lifecapmonitor.toml scan --corner 
 (30,786, 6,748, 99,849) and ff 335 s (28,843, 5,770, 91,099). So the chosen setting misses the
 5 minute target by 10 to 12 %. ngspice's ``rusage all`` of the tt run gives 3.5 ms per Newton
 iteration: matrix load 186 s, factorisation 98 s, solve 24 s and truncation 12 s of the 335 s
-transient.
+transient. The chosen runs of ``make tolerance`` at commit fffe746, with up to eight simulations
+on the machine, took 301 s (tt), 300 s (ss) and 286 s (ff) for the same time points, so the CPU
+time of one scan varies by about 15 % from run to run and lies about at the target, not within it.
 
 What stays
 ----------

@@ -30,12 +30,11 @@ breakpoints, the only other setting that saves time. The runs are kept in build/
 Record
 ------
 
-The chosen setting and its half were run at tt, ss and ff on the drawn array of commit 614f584
-(extracted, capacitance only), each as ``signoff sim signoff/lifecapmonitor.toml scan --corner
-tt,ss,ff --samples 0 -j 3`` with the same values under the names candidate and candidate_half in a
-working copy of commit 3cf59f6, which were then made the table's chosen and half in commit e6a1f31.
-The two runs went side by side with five mismatch scans, so eleven simulations shared the eight
-cores and the CPU times are higher than a scan alone takes.
+``make tolerance`` ran at commit fffe746 (the drawn array with the small top-plate switch,
+extracted, capacitance only): three waves of ``signoff sim signoff/lifecapmonitor.toml scan
+--corner tt,ss,ff --samples 0 -j 3``, one for each run of the table above. Five mismatch scans of
+the mismatch record ran beside the first two waves, so up to eight simulations shared the eight
+cores and the CPU times are those of a loaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -46,47 +45,69 @@ cores and the CPU times are higher than a scan alone takes.
      - CPU
      - Time points
      - Worst error
-     - Largest shift of Vn
+     - Largest shift of Vn against chosen
    * - tt
-     - chosen
-     - 329 s
-     - 30,548
-     - 0.0025 %
-     -
-   * - tt
-     - half
-     - 550 s
-     - 51,874
-     - 0.0026 %
-     - 0.99 uV (unit 1)
-   * - ss
-     - chosen
-     - 333 s
-     - 31,354
-     - 0.0023 %
-     -
-   * - ss
-     - half
-     - 554 s
-     - 52,703
-     - 0.0023 %
-     - 1.60 uV (unit 0)
-   * - ff
      - chosen
      - 301 s
-     - 29,253
-     - 0.0034 %
-     -
+     - 30,165
+     - 0.0024 %
+     - 
+   * - tt
+     - half
+     - 529 s
+     - 51,488
+     - 0.0024 %
+     - 1.29 uV (unit 10)
+   * - tt
+     - analog_clock
+     - 858 s
+     - 97,082
+     - 0.0025 %
+     - 1.48 uV (unit 8)
+   * - ss
+     - chosen
+     - 300 s
+     - 30,786
+     - 0.0024 %
+     - 
+   * - ss
+     - half
+     - 526 s
+     - 52,160
+     - 0.0022 %
+     - 1.20 uV (unit 11)
+   * - ss
+     - analog_clock
+     - 874 s
+     - 96,247
+     - 0.0023 %
+     - 1.12 uV (unit 11)
+   * - ff
+     - chosen
+     - 286 s
+     - 28,843
+     - 0.0030 %
+     - 
    * - ff
      - half
-     - 540 s
-     - 50,378
+     - 530 s
+     - 49,934
      - 0.0029 %
-     - 3.28 uV (unit 7)
+     - 3.61 uV (unit 9)
+   * - ff
+     - analog_clock
+     - 850 s
+     - 95,950
+     - 0.0028 %
+     - 4.21 uV (unit 7)
 
-The largest shift is 3.28 uV at ff, so the simulator's share is within 5 uV at every corner. The
-analog-clock run was not made at this setting. On the schematic it moved no unit by more than
-1.47 uV against the digital clock.
+The largest shift at half the tolerance is 3.61 uV (ff, unit 9) and the analog tester clock moves
+no unit by more than 4.21 uV (ff, unit 7), so the simulator's share, and that of the digital clock
+with its breakpoints, is within 5 uV at every corner on the drawn array.
+
+The drawn array before the top-plate switch was made small (commit 614f584) gave at most 3.28 uV
+at half the tolerance (ff, unit 7), from the same two runs made under the names candidate and
+candidate_half in a working copy of commit 3cf59f6; the analog-clock run was not made on it.
 
 The setting found first on the extracted array (reltol = 5e-4, chgtol = 5e-16) was run the same way
 by ``make tolerance`` at commit a68aa0c on the same drawn array. Its half run moved unit 7 by
