@@ -57,15 +57,17 @@ Both planted faults of the run were caught: bias_pulldown_on_pin by the wakeup r
 corner, and top_strap_beside_out by array_charge_match. The unit_error miss is one of its twelve
 mismatch samples and is listed in `signoff/pending`; its cause is not traced yet.
 
-Records of runs outside CI: `make tolerance` (doc/notes/scan-tolerance.rst, largest shift at half
-the tolerance 3.28 µV at ff on the drawn array), `make mismatch` (doc/mismatch.rst, 16 samples at
-tt, worst 0.0161 %, at the earlier tolerance of commit a68aa0c) and `make crossings`
-(doc/crossings.rst, not yet regenerated at this commit, see below).
+Records of runs outside CI, on the drawn array with the small top-plate switch:
+`make tolerance` at commit fffe746 (doc/notes/scan-tolerance.rst: largest shift of a unit's Vn at
+half the tolerance 3.61 µV, with the analog tester clock 4.21 µV, both at ff, against 5 µV),
+the mismatch record at commit fffe746 (doc/mismatch.rst: 16 samples at tt, worst 0.0070 %; the
+make target's two commands were run by hand with `-j 5` beside make tolerance) and
+`make crossings` at commit 0b32dd9 (doc/crossings.rst: every row met at all five crossings).
 
-Scan CPU time: inside the CI run, with eight scans and the array's runs sharing the eight cores,
-each scan took 331 to 394 s of ngspice CPU on one thread (29,200 to 31,700 time points). A scan
-at the chosen tolerance has not been timed alone, so the 5 minute target is not shown and stands
-in `signoff/pending` (doc/notes/scan-cpu-time.rst).
+Scan CPU time: at the chosen tolerance a scan took 331 to 337 s of ngspice CPU on one thread with
+three scans side by side on an idle machine, and 286 to 301 s in the loaded runs of make
+tolerance, so the 5 minute target is not met reliably and stands in `signoff/pending`
+(doc/notes/scan-cpu-time.rst).
 
 ## Use
 
