@@ -94,7 +94,9 @@ Open items also stand in ``signoff/pending``.
      - minor
      - Ron at most 5 kOhm at 0.9 V and 1.2 V, ss, 1.62 V, -40 C. At 0.9 V and -40 C the NMOS
        is off (body effect), so every array switch is an LVT transmission gate whose 5 um PMOS
-       carries the level alone.
+       carries the level alone. The top-plate switch departs from this since case M7: its 1 um
+       PMOS has 26 kOhm at 0.9 V there, against the plan's 5 kOhm, and still settles the top
+       plate with 13 time constants in the six reset ticks.
      - function rows at ss.
    * - 12
      - The kit's mismatch sections draw every MIM unit (sigma 0.021 % for 1 pF), so against
@@ -264,5 +266,7 @@ Cases found while mending the first whole circuit
        the tiles' gating edges and reference switches spread it by about 25 aC from unit to unit.
      - serious, for the circuit
      - The top-plate switch is small: pfet 1 um, nfet 0.42 um (26 kohm at ss, 13 time constants
-       in the reset ticks).
+       in the reset ticks). This departs from the plan's 5 kOhm for every array gate: a switch of
+       least length carries a channel charge that grows as its resistance falls, so both cannot
+       be met by sizing alone.
      - unit_error with four mismatch samples a corner, doc/notes/unit-top-switch-spread.rst.

@@ -23,10 +23,13 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 
 ## Results
 
-Every figure below is from one run, `.ci/run` on a clean clone of commit e6a1f31 (the circuits,
-layout and benches of this commit), whose `signoff run` ended SIGNOFF PASS for lifecap_array and
-ended SIGNOFF FAIL for lifecapmonitor, because the one missed row below was not yet on that
-commit's pending list; it stands there now. The run took 24 min 23 s on 8 cores (1463 s). In every testbench that contains the array, the array is its extracted layout
+Every figure below is from one run, `.ci/run` on a clean clone of commit e8bc113 (the circuits,
+layout and benches of this commit; later commits change documents and signoff/pending only),
+started with an empty HOME and a bare system PATH. Its `signoff run` ended SIGNOFF PASS for
+lifecap_array and SIGNOFF OPEN for lifecapmonitor, whose only open items are the rows of the
+readout model, the sequencer's benches and its flow listed in `signoff/pending`; the run exited 0.
+It took 38 min 14 s on 8 cores (2294 s), over the 30 minute budget, which stands in
+`signoff/pending`. In every testbench that contains the array, the array is its extracted layout
 (capacitance only) and the OTA, buffer and bias block are schematics with junction areas and
 estimated wire loads; signoff names such a run "on the schematic". buffer_phase_margin has no
 array and is schematic only. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V,
@@ -34,14 +37,14 @@ array and is schematic only. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40
 
 | Row | Limit | Worst | At | Range over the run | Bench | Array |
 |---|---|---|---|---|---|---|
-| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0025 % | tt | | scan | extracted |
-| function_corners | ≤ 0.02 % | 0.0034 % | ff | 0.0023 to 0.0034 % | scan | extracted |
-| unit_error, transistor and MIM mismatch, 4 samples a corner | ≤ 0.02 % | **0.0229 %, missed** | ss, sample 4 | 0.0043 to 0.0229 % | scan | extracted |
-| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0023 % | ss | | scan | extracted |
-| noise per CDS result | ≤ 250 µVrms | 204 µV | ff | 178 to 204 µV | noise | extracted |
-| noise_sampled_unit, project row | ≥ 40 µV | 58 µV | ss | 58 to 68 µV | noise | extracted |
+| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0024 % | tt | | scan | extracted |
+| function_corners | ≤ 0.02 % | 0.0030 % | ff | 0.0024 to 0.0030 % | scan | extracted |
+| unit_error, transistor and MIM mismatch, 4 samples a corner | ≤ 0.02 % | 0.0077 % | ss, sample 4 | 0.0023 to 0.0077 % | scan | extracted |
+| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0024 % | ss | | scan | extracted |
+| noise per CDS result | ≤ 250 µVrms | 205 µV | ff | 178 to 205 µV | noise | extracted |
+| noise_sampled_unit, project row | ≥ 40 µV | 58.7 µV | ss | 58.7 to 68.3 µV | noise | extracted |
 | noise_high_level, project row | ≤ 10 mV | 0.046 mV | ss | 0.033 to 0.046 mV | noise | extracted |
-| wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.63 µs | tt | 2.6262 to 2.6263 µs | wakeup | extracted |
+| wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.63 µs | tt | 2.6258 to 2.6261 µs | wakeup | extracted |
 | droop, held output over 20 µs | ≤ 100 µV | 10 µV | ff | | droop | extracted |
 | pd_current, vdda, bench bias off | ≤ 500 nA | 8.8 nA | ff | | power | extracted |
 | active_current, bias counted, sequencer not | ≤ 1.0 mA | 0.372 mA | tt | | power | extracted |
@@ -49,13 +52,14 @@ array and is schematic only. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40
 | ota_reset_phase_margin (β = 1), project row | ≥ 60° | 66.8° | tt | 66.8 to 68.1° | ota_stability | extracted |
 | ota_phase_margin_ff_low_supply, project row (ff, 1.62 V, 85 C) | ≥ 60° | 86.2° | ff, 1.62 V | | ota_stability | extracted |
 | buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 72.9° | ff | 72.9 to 90.9° | buffer_stability | none |
-| array_charge_match, the array alone (signoff/lifecap_array.toml) | ≤ 0.005 % | 0.0013 % | ss | 0.00047 to 0.0013 % | array_charge | extracted |
+| array_charge_match, the array alone (signoff/lifecap_array.toml) | ≤ 0.005 % | 0.00070 % | ss | 0.00051 to 0.00070 % | array_charge | extracted |
 | lifecap_array DRC (KLayout deck and Magic), LVS | 0 errors, match | 0, match | | | | drawn |
 | lifecap_array.area_um2 | reported | 30,524 µm² | | | | drawn |
 
 Both planted faults of the run were caught: bias_pulldown_on_pin by the wakeup row at every
-corner, and top_strap_beside_out by array_charge_match. The unit_error miss is one of its twelve
-mismatch samples and is listed in `signoff/pending`; its cause is not traced yet.
+corner, and top_strap_beside_out by array_charge_match. The unit_error row was missed at ss
+mismatch sample 4 (0.0229 %) before the tiles' top-plate switch was made small; the cause and the
+runs that traced it are in doc/notes/unit-top-switch-spread.rst.
 
 Records of runs outside CI, on the drawn array with the small top-plate switch:
 `make tolerance` at commit fffe746 (doc/notes/scan-tolerance.rst: largest shift of a unit's Vn at
