@@ -1,6 +1,7 @@
 .subckt lifecap_tile vccd vss vcm refline sum top bottom sel hold reset_b sample sample_wide
 * lvt devices because a standard nfet is off at 0.9 V at ss 1.62 V -40 C (body effect); the pmos
-* carries the 0.9 V level there, so it is the wide one: 5 um gives about 5 kohm
+* carries the 0.9 V level there, so it is the wide one: 5 um gives about 5 kohm, except in the
+* top-plate switch, which is kept small (see its comment)
 
 * top plate to summing node
 xhold_nand sel hold vss vss vccd vccd hold_b sky130_fd_sc_hd__nand2_1

@@ -320,9 +320,8 @@ def unit_tile(draw, cells, unit, sel_track):
     row_wells(draw, 0.3, 21.4)
 
     groups = [("hold", "hold"), ("top", "reset_b"), ("ref", "sample"), ("bot", "sample_wide")]
-    nfet_widths = {"hold": 0.42, "top": 0.42, "ref": 1.0, "bot": 1.0}
-    # the top-plate switch is small, see its comment in the array's netlist
-    pfet_widths = {"hold": 5.0, "top": 1.0, "ref": 5.0, "bot": 5.0}
+    # (nfet, pfet) widths as in the array's netlist, whose comments give the reasons
+    widths = {"hold": (0.42, 5.0), "top": (0.42, 1.0), "ref": (1.0, 5.0), "bot": (1.0, 5.0)}
     strips = {}
     for index, (name, phase) in enumerate(groups):
         x = 0.7 + 5.5 * index
@@ -343,7 +342,7 @@ def unit_tile(draw, cells, unit, sel_track):
         draw.via1(a_pin[0], TRACK_Y[sel_track])
 
         cx = x + 3.2
-        strips[name] = gate_pair(draw, cx, nfet_widths[name], pfet_widths[name])
+        strips[name] = gate_pair(draw, cx, *widths[name])
         # the nand drives the pfet for hold and ref, the nfet for top and bot
         if name in ("hold", "ref"):
             p_source, n_source = nand_out, inv_out

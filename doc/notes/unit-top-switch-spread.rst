@@ -106,3 +106,10 @@ With the small switch, the field scan at ss
 the tree of commit 27394c3) read 0.0024 % nominal and 0.0046 to 0.0077 % over mismatch samples
 1 to 4 (sample 4: 0.0077 %, was 0.0229 %). tt and ff, and the sixteen tt samples of
 ``make mismatch``, are in their own records.
+
+A probe of the array's testbench at ss without mismatch on the new extraction (a throw-away copy
+of its deck that writes unit 5's plates, the tree of commit 27394c3) shows the cost and the gain.
+The top plate, kicked by the bottom plate's 0.3 V step at tick 1, decays with about 31 ns and is
+1.9 uV from Vcm at the end of tick 6 in the Vref1 half (0.0 uV in the Vcm half). After it opens,
+the isolated top plate sits 384 uV (Vref1 half) and 415 uV (Vcm half) above Vcm, 31 uV apart,
+against 132 uV apart with the 5 um switch.

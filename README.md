@@ -29,7 +29,8 @@ started with an empty HOME and a bare system PATH. Its `signoff run` ended SIGNO
 lifecap_array and SIGNOFF OPEN for lifecapmonitor, whose only open items are the rows of the
 readout model, the sequencer's benches and its flow listed in `signoff/pending`; the run exited 0.
 It took 38 min 14 s on 8 cores (2294 s), over the 30 minute budget, which stands in
-`signoff/pending`. In every testbench that contains the array, the array is its extracted layout
+`signoff/pending`. No figure comes from the work tree's own `build/signoff`, whose last
+lifecapmonitor run was a partial one (`--only`). In every testbench that contains the array, the array is its extracted layout
 (capacitance only) and the OTA, buffer and bias block are schematics with junction areas and
 estimated wire loads; signoff names such a run "on the schematic". buffer_phase_margin has no
 array and is schematic only. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V,
@@ -89,7 +90,8 @@ tolerance, so the 5 minute target is not met reliably and stands in `signoff/pen
 | `make signoff` | `signoff run` of both configurations |
 
 `make scan`, `make test` and `make` install what they need on a fresh machine (pytest with pip,
-and the klayout module if the machine's `PYTHON_EXE` has none).
+and the klayout module if the machine's `PYTHON_EXE` has none). A system python that refuses pip
+installs (externally managed) needs pytest from apt (`python3-pytest`), which `.ci/run` installs.
 
 ## Tools
 
