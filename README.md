@@ -24,7 +24,8 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 ## Results
 
 Every figure below is from one run, `.ci/run` on a clean clone of commit e8bc113 (the circuits,
-layout and benches of this commit; later commits change documents and signoff/pending only),
+layout and benches of this commit; later commits change documents, signoff/pending, a comment
+of the array's netlist and the layout script's width table, whose GDS is identical to the run's),
 started with an empty HOME and a bare system PATH. Its `signoff run` ended SIGNOFF PASS for
 lifecap_array and SIGNOFF OPEN for lifecapmonitor, whose only open items are the rows of the
 readout model, the sequencer's benches and its flow listed in `signoff/pending`; the run exited 0.
