@@ -143,6 +143,8 @@ set high_level_error_mv = $&error
 destroy all
 noise v(pin) vnoise_input dec 20 1 1e11
 setplot previous
+set wr_singlescale
+wrdata noise_spectrum_pin.txt onoise_spectrum
 let integral = integ(onoise_spectrum^2 * 2 * sin(pi * frequency * 1e-6)^2)
 let total = 1e6 * sqrt(integral[length(integral) - 1])
 set hold_high_uv = $&total

@@ -37,22 +37,24 @@ xtop vdda vccd 0 ibias_pin vref1 vcm pin_out pd sel0 sel1 sel2 sel3 sel4 sel5 se
 + sel10 sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm lifecap_top
 vmid mid 0 {vdd/2}
 
-* 20 us of power-down under reset, wake at 20.5 us, test mode from 25.1 us, strobes every 1.5 us
+* 20 us of power-down under reset, wake at 20.5 us, test mode from 23.1 us (after the first pair),
+* two strobes 1.5 us apart for the repeat of the first pair
 ibias vdda ibias_pin 10u
 vrst rst_source 0 pwl(0 0 20u 0 20.001u {vdd})
 vwake wake_source 0 pwl(0 0 20.5u 0 20.501u {vdd})
-vtm tm_source 0 pwl(0 0 25.1u 0 25.101u {vdd})
-vstrobe strobe_source 0 pwl(0 0 27u 0 27.001u {vdd} 27.15u {vdd} 27.151u 0
-+ 28.5u 0 28.501u {vdd} 28.65u {vdd} 28.651u 0
-+ 30u 0 30.001u {vdd} 30.15u {vdd} 30.151u 0
-+ 31.5u 0 31.501u {vdd} 31.65u {vdd} 31.651u 0
-+ 33u 0 33.001u {vdd} 33.15u {vdd} 33.151u 0)
+vtm tm_source 0 pwl(0 0 23.1u 0 23.101u {vdd})
+vstrobe strobe_source 0 pwl(0 0 25u 0 25.001u {vdd} 25.15u {vdd} 25.151u 0
++ 26.5u 0 26.501u {vdd} 26.65u {vdd} 26.651u 0)
 
 .control
 set num_threads=1
 save v(pin) v(valid) v(frame) v(mid) v(ibias_pin) v(xtop.ota_bias) v(xtop.buffer_bias) v(xtop.ota_out)
 + v(xtop.sum) v(pin_out)
-tran 10n 33.1u
+tran 10n 28u
+
+* waveform for the datasheet's plot
+set wr_singlescale
+wrdata wakeup_waveform.txt v(pin) v(xtop.ota_out) v(valid) v(ibias_pin) v(xtop.ota_bias)
 
 * power-down levels at its end, and their drift over its last 10 us
 meas tran pd_ibias_v find v(ibias_pin) at=19.9u
@@ -86,9 +88,9 @@ meas tran field0 find v(pin) at=$&at0
 meas tran field1 find v(pin) at=$&at1
 
 * test mode repeat, held output read just before the next strobe
-meas tran repeat0 find v(pin) at=28.48u
-meas tran repeat1 find v(pin) at=29.98u
-meas tran frame_repeat find v(frame) at=28.48u
+meas tran repeat0 find v(pin) at=26.48u
+meas tran repeat1 find v(pin) at=27.98u
+meas tran frame_repeat find v(frame) at=26.48u
 
 let vn_field = field0 - field1
 let vn_repeat = repeat0 - repeat1
