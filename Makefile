@@ -11,21 +11,17 @@ RUN_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD || echo 'with u
 TOLERANCE_CORNERS ?= tt,ss,ff
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
-.PHONY: all rtl synth layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch clean
+.PHONY: all rtl synth layout layout-tools layout-plot tools test test-python test-sequencer sequencer sequencer-reset scan tolerance plots signoff crossings mismatch clean
 
 all: rtl synth layout
 
-rtl: build/rtl/lifecap_sequencer.vvp build/rtl/lifecap_sequencer_tb.vvp
+rtl: build/rtl/lifecap_sequencer.vvp
 
 build/rtl/lifecap_sequencer.vvp: benches/cosim/lifecap_sequencer_cosim.sv rtl/lifecap_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-build/rtl/lifecap_sequencer_tb.vvp: rtl/lifecap_sequencer.sv tests/sequencer/lifecap_sequencer_tb.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
-
-# gate-level sequencer on sky130_fd_sc_hd at tt, for the reset test and the power testbench
+# gate-level sequencer on sky130_fd_sc_hd at tt; the reset test makes its own from the same script
 synth: build/synth/lifecap_sequencer.v
 
 build/synth/lifecap_sequencer.v: rtl/lifecap_sequencer_synth.tcl rtl/lifecap_sequencer.sv
@@ -52,8 +48,19 @@ tools:
 
 test: tools test-sequencer test-python
 
-test-sequencer: build/rtl/lifecap_sequencer_tb.vvp
-	vvp -n $<
+test-sequencer: sequencer sequencer-reset
+
+# the sequencer's two command testbenches, run outside signoff; each prints its figure, and a
+# failed check fails the target
+sequencer: tools
+	@mkdir -p build
+	$(PYTHON) -m lifecap.sequencer_bench --out build/sequencer > build/sequencer.log; status=$$?; \
+	cat build/sequencer.log; [ $$status -eq 0 ] && grep -q '^failures = 0$$' build/sequencer.log
+
+sequencer-reset: tools
+	@mkdir -p build
+	$(PYTHON) -m lifecap.sequencer_reset --out build/sequencer_reset > build/sequencer_reset.log; status=$$?; \
+	cat build/sequencer_reset.log; [ $$status -eq 0 ] && grep -q '^unknown_outputs = 0$$' build/sequencer_reset.log
 
 test-python: tools
 	$(PYTHON) -m pytest -q tests

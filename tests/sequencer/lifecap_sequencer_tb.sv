@@ -2,6 +2,12 @@
 
 module lifecap_sequencer_tb;
 
+  localparam real HALF_PERIOD = 31.25;
+  localparam int CYCLE_LIMIT = 20000;
+
+  // the per-unit error row, 0.02 % of the 0.3 V step
+  localparam real HELD_TOLERANCE_V = 60e-6;
+
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        wake = 1'b0;
@@ -11,6 +17,7 @@ module lifecap_sequencer_tb;
   logic [15:0] sel;
   logic        reset, sample, sample_wide, hold, ref_vref1, ref_vcm;
   logic        valid, frame, busy;
+  real         vref1, vcm, vout;
 
   lifecap_sequencer dut (
       .clk(clk),
@@ -31,10 +38,24 @@ module lifecap_sequencer_tb;
       .busy(busy)
   );
 
-  // 16 MHz
-  always #31.25 clk = ~clk;
+  lifecap_readout readout (
+      .pd(pd),
+      .sel(sel),
+      .reset(reset),
+      .sample(sample),
+      .sample_wide(sample_wide),
+      .hold(hold),
+      .ref_vref1(ref_vref1),
+      .ref_vcm(ref_vcm),
+      .vref1(vref1),
+      .vcm(vcm),
+      .vout(vout)
+  );
 
-  wire [26:0] outputs = {pd, sel, reset, sample, sample_wide, hold, ref_vref1, ref_vcm, valid, frame, busy};
+  // 16 MHz
+  always #(HALF_PERIOD) clk = ~clk;
+
+  wire [25:0] outputs = {pd, sel, reset, sample, sample_wide, hold, ref_vref1, ref_vcm, valid, frame, busy};
 
   // bookkeeping
   integer passed = 0;
@@ -71,6 +92,10 @@ module lifecap_sequencer_tb;
   task automatic step();
     @(negedge clk);
     cycle = cycle + 1;
+    if (cycle > CYCLE_LIMIT) begin
+      $display("timeout after %0d cycles", cycle);
+      $finish(0);
+    end
     if (watching) check_invariants();
   endtask
 
@@ -93,7 +118,7 @@ module lifecap_sequencer_tb;
 
   // expected outputs
   task automatic expect_tick(input integer half, input integer tick);
-    logic [26:0] want;
+    logic [25:0] want;
     want = {1'b0, 16'd1 << (half / 2), tick >= 1 && tick <= 6, tick >= 1 && tick <= 7, tick <= 8,
             tick >= 8, tick != 0 && half % 2 == 0, tick != 0 && half % 2 == 1, tick == 15,
             half == 0, 1'b1};
@@ -101,7 +126,7 @@ module lifecap_sequencer_tb;
   endtask
 
   task automatic expect_held(input integer half, input bit is_held);
-    logic [26:0] want;
+    logic [25:0] want;
     want = {1'b0, 16'd1 << (half / 2), 1'b0, 1'b0, 1'b0, 1'b1, half % 2 == 0, half % 2 == 1, is_held,
             is_held && half == 0, 1'b1};
     if (outputs !== want)
@@ -109,10 +134,46 @@ module lifecap_sequencer_tb;
   endtask
 
   task automatic expect_rest(input bit powered_down);
-    logic [26:0] want;
+    logic [25:0] want;
     want = {powered_down, 16'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, !powered_down};
     if (outputs !== want)
       mismatch($sformatf("%s: %s", powered_down ? "power-down" : "wake count or wait", show()));
+  endtask
+
+  // tester records, one row a half
+  integer record = 0;
+  integer record_half = 0;
+  real    half_output;
+
+  task automatic open_record(input string plusarg);
+    string path;
+    if (!$value$plusargs({plusarg, "=%s"}, path)) begin
+      mismatch($sformatf("+%s=FILE not given", plusarg));
+      return;
+    end
+    record = $fopen(path, "w");
+    if (record == 0) mismatch($sformatf("cannot write %s", path));
+    else $fdisplay(record, "half,frame,reference,vout_v");
+    record_half = 0;
+  endtask
+
+  task automatic close_record();
+    if (record != 0) $fclose(record);
+    record = 0;
+  endtask
+
+  // Frame and reference are taken in tick 15 and the pin just before the edge that ends it.
+  task automatic take_sample();
+    bit    frame_seen;
+    string reference;
+    frame_seen = frame;
+    reference  = ref_vref1 && !ref_vcm ? "vref1" : ref_vcm && !ref_vref1 ? "vcm" : "none";
+    #(HALF_PERIOD - 0.001);
+    half_output = vout;
+    if (record != 0) begin
+      $fdisplay(record, "%0d,%0d,%s,%.9f", record_half, frame_seen, reference, half_output);
+      record_half = record_half + 1;
+    end
   endtask
 
   // Checks the 16 ticks of one half, the current cycle being tick 0, and leaves tick 15 current.
@@ -133,6 +194,7 @@ module lifecap_sequencer_tb;
     if (strobe_tick + strobe_width >= 15) strobe = 1'b0;
     strobe_tick = -1;
     tm_tick = -1;
+    take_sample();
   endtask
 
   task automatic expect_wake_count();
@@ -162,17 +224,22 @@ module lifecap_sequencer_tb;
     strobe = 1'b0;
   endtask
 
+  integer latency;
+
+  task automatic wait_power_up();
+    latency = 0;
+    while (pd && latency < 6) begin
+      step();
+      latency = latency + 1;
+    end
+    if (pd) mismatch("pd still high 6 cycles after wake or tm");
+  endtask
+
   // Power-up to the wait for the first strobe in test mode; the current cycle is the first of
   // the wait on return.
   task automatic enter_test_mode();
-    integer count;
     tm = 1'b1;
-    count = 0;
-    while (pd && count < 6) begin
-      step();
-      count = count + 1;
-    end
-    if (pd) mismatch("test mode did not release pd");
+    wait_power_up();
     expect_wake_count();
   endtask
 
@@ -183,9 +250,13 @@ module lifecap_sequencer_tb;
     step();
   endtask
 
+  // The output must stay where it was at the end of tick 15 while the hold lasts.
   task automatic hold_for(input integer half, input integer cycles);
     for (int i = 0; i < cycles; i++) begin
       expect_held(half, 1'b1);
+      if (vout - half_output > HELD_TOLERANCE_V || half_output - vout > HELD_TOLERANCE_V)
+        mismatch($sformatf("hold of half %0d: output %.6f V, %.6f V at the end of tick 15", half, vout,
+                           half_output));
       step();
     end
   endtask
@@ -220,9 +291,21 @@ module lifecap_sequencer_tb;
     step();
   endtask
 
-  integer latency;
+  task automatic field_scan(input integer halves);
+    wait_power_up();
+    expect_wake_count();
+    for (int half = 0; half < halves; half++) begin
+      check_half(half);
+      step();
+    end
+  endtask
 
   initial begin
+    if (!$value$plusargs("vref1=%f", vref1) || !$value$plusargs("vcm=%f", vcm)) begin
+      $display("+vref1=VOLTS and +vcm=VOLTS must be given");
+      $finish(0);
+    end
+
     // reset
     begin_case();
     step();
@@ -232,31 +315,24 @@ module lifecap_sequencer_tb;
       expect_rest(1'b1);
       step();
     end
-    end_case("reset, no unknown output and power-down at rest");
+    end_case("reset: power-down at rest, no unknown output");
 
-    // field scan
+    // field scan, recorded as the tester takes it
     begin_case();
+    open_record("field_record");
     wake = 1'b1;
-    latency = 0;
-    while (pd && latency < 6) begin
-      step();
-      latency = latency + 1;
-    end
-    if (latency != 3) mismatch($sformatf("wake took %0d cycles to release pd", latency));
-    expect_wake_count();
-    for (int half = 0; half < 32; half++) begin
-      check_half(half);
-      step();
-    end
+    field_scan(32);
+    if (latency != 3) mismatch($sformatf("wake took %0d cycles to release pd, not 3", latency));
+    close_record();
     expect_held(31, 1'b0);
     step();
     for (int i = 0; i < 40; i++) begin
       expect_rest(1'b1);
       step();
     end
-    end_case("field scan: wake count, 32 halves in order, idle tick, power-down, wake held high");
+    end_case("field scan: wake count, 32 halves in order, valid in tick 15 only, idle tick with hold open, power-down, wake held high");
 
-    // second scan on a new wake edge
+    // second scan on a new wake edge, a strobe on the way
     begin_case();
     wake = 1'b0;
     step();
@@ -264,13 +340,10 @@ module lifecap_sequencer_tb;
     wake = 1'b1;
     step();
     wake = 1'b0;
-    latency = 0;
-    while (pd && latency < 6) begin
-      step();
-      latency = latency + 1;
-    end
+    wait_power_up();
     expect_wake_count();
     for (int half = 0; half < 32; half++) begin
+      if (half == 4) strobe_tick = 9;
       check_half(half);
       step();
     end
@@ -278,7 +351,7 @@ module lifecap_sequencer_tb;
     step();
     expect_rest(1'b1);
     step();
-    end_case("field scan from a short wake pulse");
+    end_case("field scan from a short wake pulse, a strobe in half 4 ignored");
 
     // test mode, single step through a whole record and the wrap
     begin_case();
@@ -287,6 +360,7 @@ module lifecap_sequencer_tb;
       expect_rest(1'b0);
       step();
     end
+    open_record("test_record");
     pulse_strobe();
     wait_half_start(0, 1'b1, 4);
     check_half(0);
@@ -296,9 +370,10 @@ module lifecap_sequencer_tb;
       strobe_and_check(half);
       hold_for(half, 5);
     end
+    close_record();
     strobe_and_check(0);
     hold_for(0, 5);
-    end_case("test mode: single step, valid held, 33rd strobe wraps to unit 0 with frame");
+    end_case("test mode: one half a strobe, output held with valid high, 33rd strobe wraps to unit 0 with frame");
 
     // strobe during a half
     begin_case();
@@ -360,11 +435,7 @@ module lifecap_sequencer_tb;
     // strobe during the wake count
     begin_case();
     tm = 1'b1;
-    latency = 0;
-    while (pd && latency < 6) begin
-      step();
-      latency = latency + 1;
-    end
+    wait_power_up();
     for (int tick = 0; tick < 8; tick++) begin
       expect_rest(1'b0);
       if (tick == 1 || tick == 6) strobe = 1'b1;
@@ -402,11 +473,7 @@ module lifecap_sequencer_tb;
     // test mode entered mid-scan
     begin_case();
     wake = 1'b1;
-    latency = 0;
-    while (pd && latency < 6) begin
-      step();
-      latency = latency + 1;
-    end
+    wait_power_up();
     wake = 1'b0;
     expect_wake_count();
     for (int half = 0; half < 10; half++) begin
@@ -442,11 +509,7 @@ module lifecap_sequencer_tb;
       expect_rest(1'b1);
       step();
     end
-    latency = 0;
-    while (pd && latency < 6) begin
-      step();
-      latency = latency + 1;
-    end
+    wait_power_up();
     expect_wake_count();
     for (int i = 0; i < 5; i++) begin
       expect_rest(1'b0);
@@ -458,16 +521,12 @@ module lifecap_sequencer_tb;
     step();
     hold_for(0, 5);
     leave_test_mode_from_hold(0);
-    end_case("rst_n in test mode: pd at once, restart at unit 0 Vref1");
+    end_case("rst_n mid-half in test mode: pd at once, restart at unit 0 Vref1");
 
     // reset during a field scan
     begin_case();
     wake = 1'b1;
-    latency = 0;
-    while (pd && latency < 6) begin
-      step();
-      latency = latency + 1;
-    end
+    wait_power_up();
     wake = 1'b0;
     expect_wake_count();
     for (int half = 0; half < 11; half++) begin
@@ -481,41 +540,23 @@ module lifecap_sequencer_tb;
       step();
     end
     wake = 1'b1;
-    latency = 0;
-    while (pd && latency < 6) begin
-      step();
-      latency = latency + 1;
-    end
+    field_scan(32);
     wake = 1'b0;
-    expect_wake_count();
-    for (int half = 0; half < 32; half++) begin
-      check_half(half);
-      step();
-    end
     expect_held(31, 1'b0);
     step();
     expect_rest(1'b1);
     step();
-    end_case("rst_n mid-scan: pd at once, next scan starts at unit 0 Vref1");
+    end_case("rst_n mid-half in a field scan: pd at once, next scan starts at unit 0 Vref1");
 
     // invariants over the whole run
     begin_case();
-    if (unknown_outputs != 0) mismatch("unknown outputs were seen");
+    if (unknown_outputs != 0) mismatch($sformatf("%0d cycles with an unknown output", unknown_outputs));
     end_case("no unknown output after reset");
 
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $display("failures = %0d", failed);
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) $fatal(1);
-    $finish;
-  end
-
-  // bound the run
-  initial begin
-    #5ms;
-    $display("FAIL run did not finish");
-    $display("%0d passed, %0d failed", passed, failed + 1);
-    $fatal(1);
+    $display("cases_passed = %0d", passed);
+    $display("cases_failed = %0d", failed);
+    $display("done");
+    $finish(0);
   end
 
 endmodule
