@@ -43,7 +43,7 @@ layout-plot: build/gds/lifecap_array.gds
 
 # pytest is not part of the machine image, so it is installed on first use
 tools:
-	@for tool in ngspice iverilog vvp; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@for tool in ngspice iverilog vvp yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 
 test: tools test-sequencer test-python

@@ -25,8 +25,9 @@ Open items also stand in ``signoff/pending``.
        readout refuses a record that does not start at a frame, whose references do not
        alternate, or whose Vn lies outside 0.3 V +- 5 %.
      - Readout tests with a slipped record and a swapped CDS sign (``tests/test_record.py``).
-       The sequencer's Icarus testbench strobes during a half and during the wake count and
-       enters test mode mid-scan. The sequencer bench around the readout model is not built yet.
+       The sequencer_bench row: its testbench strobes during a half, during the wake count and
+       with a bounce, enters test mode mid-scan, and reads a field scan and a single-stepped
+       test-mode record back through the readout.
    * - 2
      - Held-output droop from 17 transmission gates on the summing net, net 10 to 12 pA at ff,
        85 C, or about 220 uV in 20 us against 100 uV.
@@ -81,13 +82,15 @@ Open items also stand in ``signoff/pending``.
      - valid rose 187.5 ns after the charge transfer began, before the output had settled.
      - minor
      - valid in tick 15 only.
-     - Sequencer Icarus testbench. The scan samples at the end of tick 15.
+     - sequencer_bench row, which checks valid in every tick of every half. The scan samples
+       at the end of tick 15.
    * - 10
      - The last sample is taken on the edge that asserts pd, and the buffer moves the pin within
        1 ns.
      - minor
      - One idle tick with hold open before pd.
-     - Sequencer Icarus testbench, and unit 15's error in the scan.
+     - sequencer_bench row (the idle tick after half 31 in each field scan), and unit 15's
+       error in the scan.
    * - 11
      - The switch on-resistance target was set at 1.2 V, where the PMOS conducts alone, while
        four of the gates pass 0.9 V.
