@@ -32,11 +32,13 @@ STAGE = {
     "gain": 2000.0,
     "offset_v": 2e-3,
     "parasitic_f": 0.3e-12,
+    "feedback_wiring_f": 2e-15,
     "top_injection_c": 4e-16,
     "reset_injection_c": -3e-16,
     "additive_v": 2e-3,
     "tau_s": 40e-9,
     "buffer_offset_v": 1e-3,
+    "buffer_gain": 0.999,
 }
 
 
