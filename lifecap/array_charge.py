@@ -117,9 +117,9 @@ def deck_text(run, cells, units):
     return f"""lifecap_array charge per unit at {run['corner']}
 .include {run['header']}
 * On the extracted array the trapezoidal rule scattered the units by 0.1 fC, and gear at reltol
-* 1e-4 by 0.01 fC, two thirds of the row. At 1e-5 no unit moves by more than 0.002 fC against a
+* 1e-4 by 0.01 fC, two thirds of the row. At 2e-5 no unit moves by more than 0.003 fC against a
 * run at half that tolerance.
-.options method=gear reltol=1e-5
+.options method=gear reltol=2e-5
 .include {run['netlist']}
 .include {cells}
 
@@ -154,7 +154,7 @@ xdut vccd 0 vcm vref1 sum out {' '.join(SELECTS)} {' '.join(PHASES)} lifecap_arr
 set num_threads=1
 set numdgt=15
 save v(meter) v(sum)
-tran 5n {stop_time():.6e}
+tran 20n {stop_time():.6e}
 set wr_singlescale
 wrdata {METER_FILE} v(meter) v(sum)
 {newline.join(measures)}

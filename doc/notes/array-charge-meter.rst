@@ -70,3 +70,19 @@ extraction), which falls at the tick where the top plate is isolated. The ss dec
 run again by plain ngspice with only this capacitor taken out of the netlist, read 0.0016 % on
 unit 8, and with the 0.4 fF to ref_vcm, ref_vref1 and vref1 taken out instead it still read
 0.044 %.
+
+Time step and tolerance for CI
+------------------------------
+
+The array's charge testbench is the longest chain of the CI run, because its layout fault reruns
+it at every corner after the main run. At reltol 1e-5 and a 5 ns print step (which also caps the
+time step) a run took 607 s of CPU at tt with 33,425 time points, of which 85 % lay in the five
+ticks of a half where the phases switch and 14 % in quiet ticks held to 5 ns steps. The testbench
+now runs at reltol 2e-5 with a 20 ns print step. At ss, the corner with the worst figure in CI, the
+run took 328 s of CPU against 379 s at half that tolerance (reltol 1e-5, same step, both runs side
+by side on one machine), and no unit's charge moved by more than 0.0026 fC (0.0006 % of its error
+figure) between the two; the row's figure was 0.00071 % and 0.00041 %. At tt the two changes
+alone took 490 s and 542 s against 607 s, moving no unit by more than 0.003 fC. The runs were
+``signoff sim signoff/lifecap_array.toml array_charge --corner ss`` at commit 7069df4 with the
+change, and the same on a copy with reltol 1e-5; the tt runs were plain ngspice runs of copies of
+the tt deck.
