@@ -83,6 +83,6 @@ run took 328 s of CPU against 379 s at half that tolerance (reltol 1e-5, same st
 by side on one machine), and no unit's charge moved by more than 0.0026 fC (0.0006 % of its error
 figure) between the two; the row's figure was 0.00071 % and 0.00041 %. At tt the two changes
 alone took 490 s and 542 s against 607 s, moving no unit by more than 0.003 fC. The runs were
-``signoff sim signoff/lifecap_array.toml array_charge --corner ss`` at commit 7069df4 with the
-change, and the same on a copy with reltol 1e-5; the tt runs were plain ngspice runs of copies of
+``signoff sim signoff/lifecap_array.toml array_charge --corner ss`` on commit 7069df4 with the
+change uncommitted, and the same on a copy with reltol 1e-5; the tt runs were plain ngspice runs of copies of
 the tt deck.
