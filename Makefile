@@ -11,9 +11,9 @@ RUN_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD || echo 'with u
 TOLERANCE_CORNERS ?= tt,ss,ff
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
-.PHONY: all rtl synth layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch clean
+.PHONY: all rtl model synth layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch clean
 
-all: rtl synth layout
+all: rtl model synth layout
 
 rtl: build/rtl/lifecap_sequencer.vvp build/rtl/lifecap_sequencer_tb.vvp
 
@@ -23,6 +23,13 @@ build/rtl/lifecap_sequencer.vvp: benches/cosim/lifecap_sequencer_cosim.sv rtl/li
 
 build/rtl/lifecap_sequencer_tb.vvp: rtl/lifecap_sequencer.sv tests/sequencer/lifecap_sequencer_tb.sv
 	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# readout model around the sequencer
+model: build/model/lifecap_readout_tb.vvp
+
+build/model/lifecap_readout_tb.vvp: rtl/lifecap_sequencer.sv model/lifecap_readout.sv model/lifecap_readout_tb.sv
+	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
 # gate-level sequencer on sky130_fd_sc_hd at tt, for the reset test and the power testbench
