@@ -25,11 +25,13 @@ module lifecap_readout (
   real gain;
   real offset_v;
   real parasitic_c;
+  real feedback_wiring_c;
   real top_injection_c;
   real reset_injection_c;
   real additive_v;
   real tau_s;
   real buffer_offset_v;
+  real buffer_gain;
 
   // noise from +noise=FILE, sigma at each opening and of each held sample
   bit  noise_on;
@@ -112,23 +114,26 @@ module lifecap_readout (
     for (int index = 0; index < UNITS; index++) unit_c[index] = values[index];
     feedback_c = values[UNITS];
 
-    block_names = '{"gain", "offset_v", "parasitic_f", "top_injection_c", "reset_injection_c",
-                    "additive_v", "tau_s", "buffer_offset_v"};
+    block_names = '{"gain", "offset_v", "parasitic_f", "feedback_wiring_f", "top_injection_c",
+                    "reset_injection_c", "additive_v", "tau_s", "buffer_offset_v", "buffer_gain"};
     read_figures("blocks", block_names, values);
     gain              = values[0];
     offset_v          = values[1];
     parasitic_c       = values[2];
-    top_injection_c   = values[3];
-    reset_injection_c = values[4];
-    additive_v        = values[5];
-    tau_s             = values[6];
-    buffer_offset_v   = values[7];
+    feedback_wiring_c = values[3];
+    top_injection_c   = values[4];
+    reset_injection_c = values[5];
+    additive_v        = values[6];
+    tau_s             = values[7];
+    buffer_offset_v   = values[8];
+    buffer_gain       = values[9];
 
     foreach (unit_c[index])
       if (!(unit_c[index] > 0.0)) $fatal(1, "lifecap_readout: unit%0d = %g F", index, unit_c[index]);
     if (!(feedback_c > 0.0)) $fatal(1, "lifecap_readout: feedback = %g F", feedback_c);
-    if (!(gain > 0.0) || !(tau_s > 0.0) || parasitic_c < 0.0)
-      $fatal(1, "lifecap_readout: gain %g, tau_s %g, parasitic_f %g out of range", gain, tau_s, parasitic_c);
+    if (!(gain > 0.0) || !(tau_s > 0.0) || parasitic_c < 0.0 || !(buffer_gain > 0.0))
+      $fatal(1, "lifecap_readout: gain %g, tau_s %g, parasitic_f %g, buffer_gain %g out of range",
+             gain, tau_s, parasitic_c, buffer_gain);
 
     // noise is either sized from a file or switched off, never left to a default
     noise_on = $value$plusargs("noise=%s", noise_path);
@@ -161,13 +166,19 @@ module lifecap_readout (
     return vcm + offset_v * gain / (1.0 + gain);
   endfunction
 
-  // Charge balance of the summing island, the feedback unit to the OTA output, Cp to ground and,
-  // once it has joined, the selected unit to its bottom plate; solved for the OTA output.
+  // Charge balance of the summing island, the feedback unit and its wiring to the OTA output, Cp
+  // to ground and, once it has joined, the selected unit to its bottom plate; solved for the OTA
+  // output.
   function automatic real island_output(input real charge, input real joined_c, input real bottom_v);
-    real total_c;
-    total_c = parasitic_c + feedback_c + joined_c;
+    real coupling_c, total_c;
+    coupling_c = feedback_c + feedback_wiring_c;
+    total_c = parasitic_c + coupling_c + joined_c;
     return (total_c * (vcm + offset_v + vcm / gain) - joined_c * bottom_v - charge)
-           / (feedback_c + total_c / gain);
+           / (coupling_c + total_c / gain);
+  endfunction
+
+  function automatic real pin(input real ota_out);
+    return vcm + buffer_offset_v + buffer_gain * (ota_out - vcm);
   endfunction
 
   function automatic real settled_output(input real now_ns);
@@ -195,7 +206,7 @@ module lifecap_readout (
       unit = -1;
       vout = 0.0;
     end else if (reset) begin
-      vout = reset_level() + buffer_offset_v;
+      vout = pin(reset_level());
     end
   end
 
@@ -203,7 +214,7 @@ module lifecap_readout (
   always @(posedge reset) begin
     settling = 1'b0;
     unit = -1;
-    if (!pd) vout = reset_level() + buffer_offset_v;
+    if (!pd) vout = pin(reset_level());
   end
 
   // fall of reset: the selected top plate and the summing node are isolated together
@@ -226,23 +237,24 @@ module lifecap_readout (
         unit_charge = 0.0;
 
       // summing node at the reset level, feedback unit discharged
-      sum_charge = parasitic_c * reset_level() + reset_injection_c + feedback_c * draw(island_noise_v);
+      sum_charge = parasitic_c * reset_level() + reset_injection_c
+                   + (feedback_c + feedback_wiring_c) * draw(island_noise_v);
 
-      vout = island_output(sum_charge, 0.0, 0.0) + buffer_offset_v;
+      vout = pin(island_output(sum_charge, 0.0, 0.0));
     end
   end
 
   // hold: the top plate joins the summing node, the bottom plate still at the reference level
   always @(posedge hold) begin
     if (!pd && unit >= 0 && !reset)
-      vout = island_output(unit_charge + sum_charge, unit_c[unit], reference_v) + buffer_offset_v;
+      vout = pin(island_output(unit_charge + sum_charge, unit_c[unit], reference_v));
   end
 
   // fall of sample_wide: the bottom plate returns to vcm and the charge moves onto the feedback unit
   always @(negedge sample_wide) begin
     if (!pd && unit >= 0 && hold && !reset) begin
       settle_from_v   = vout;
-      settle_to_v     = island_output(unit_charge + sum_charge, unit_c[unit], vcm) + buffer_offset_v
+      settle_to_v     = pin(island_output(unit_charge + sum_charge, unit_c[unit], vcm))
                         + (high_half ? additive_v : 0.0)
                         + draw(high_half ? hold_high_noise_v : hold_low_noise_v);
       settle_start_ns = $realtime;
