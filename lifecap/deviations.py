@@ -172,3 +172,25 @@ def edit_units(netlist_text, deviations_pct):
                 lines[number] = lines[number][:start] + f"{width:.6f}" + lines[number][end:]
                 break
     return "".join(lines)
+
+
+def find_feedback(netlist_text):
+    """Instance name of the feedback unit inside lifecap_array: the one kit MIM from sum to out."""
+    lines = netlist_text.splitlines()
+    start, stop = _array_span(lines)
+    found = []
+    for first, _, text in _statements(lines, start, stop):
+        tokens = re.sub(r"\s*=\s*", "=", text).split()
+        positional = [token for token in tokens[1:] if "=" not in token]
+        if not tokens[0].lower().startswith("x") or len(positional) < 2 or positional[-1].lower() != MIM_MODEL:
+            continue
+        nodes = [node.lower() for node in positional[:-1]]
+        if "sum" in nodes or "out" in nodes:
+            if nodes != ["sum", "out"]:
+                raise NetlistError(f"line {first + 1}: MIM {tokens[0]} on {' '.join(nodes)} touches sum or out "
+                                   "but is not the feedback unit from sum to out")
+            found.append((first, tokens[0]))
+    if len(found) != 1:
+        where = ", ".join(f"{name} on line {first + 1}" for first, name in found) or "none"
+        raise NetlistError(f"expected one feedback MIM from sum to out in {ARRAY}, found {where}")
+    return found[0][1]

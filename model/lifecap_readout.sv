@@ -28,6 +28,8 @@ module lifecap_readout (
   real feedback_wiring_c;
   real top_injection_c;
   real reset_injection_c;
+  real hold_injection_c;
+  real bottom_injection_c;
   real additive_v;
   real tau_s;
   real buffer_offset_v;
@@ -50,6 +52,7 @@ module lifecap_readout (
   real reference_v;
   real unit_charge;
   real sum_charge;
+  real island_charge;
   real settle_from_v;
   real settle_to_v;
   real settle_start_ns;
@@ -115,18 +118,21 @@ module lifecap_readout (
     feedback_c = values[UNITS];
 
     block_names = '{"gain", "offset_v", "parasitic_f", "feedback_wiring_f", "top_injection_c",
-                    "reset_injection_c", "additive_v", "tau_s", "buffer_offset_v", "buffer_gain"};
+                    "reset_injection_c", "bottom_injection_c", "hold_injection_c", "additive_v", "tau_s",
+                    "buffer_offset_v", "buffer_gain"};
     read_figures("blocks", block_names, values);
-    gain              = values[0];
-    offset_v          = values[1];
-    parasitic_c       = values[2];
-    feedback_wiring_c = values[3];
-    top_injection_c   = values[4];
-    reset_injection_c = values[5];
-    additive_v        = values[6];
-    tau_s             = values[7];
-    buffer_offset_v   = values[8];
-    buffer_gain       = values[9];
+    gain               = values[0];
+    offset_v           = values[1];
+    parasitic_c        = values[2];
+    feedback_wiring_c  = values[3];
+    top_injection_c    = values[4];
+    reset_injection_c  = values[5];
+    bottom_injection_c = values[6];
+    hold_injection_c   = values[7];
+    additive_v         = values[8];
+    tau_s              = values[9];
+    buffer_offset_v    = values[10];
+    buffer_gain        = values[11];
 
     foreach (unit_c[index])
       if (!(unit_c[index] > 0.0)) $fatal(1, "lifecap_readout: unit%0d = %g F", index, unit_c[index]);
@@ -244,17 +250,21 @@ module lifecap_readout (
     end
   end
 
-  // hold: the top plate joins the summing node, the bottom plate still at the reference level
+  // hold, as sample falls: the top plate joins the summing node, and the bottom plate floats where
+  // the opening reference switch left it; the closing hold gate's channel and the top plate's own
+  // parasitic add their charge
   always @(posedge hold) begin
-    if (!pd && unit >= 0 && !reset)
-      vout = pin(island_output(unit_charge + sum_charge, unit_c[unit], reference_v));
+    if (!pd && unit >= 0 && !reset) begin
+      island_charge = unit_charge + sum_charge + hold_injection_c;
+      vout = pin(island_output(island_charge, unit_c[unit], reference_v + bottom_injection_c / unit_c[unit]));
+    end
   end
 
   // fall of sample_wide: the bottom plate returns to vcm and the charge moves onto the feedback unit
   always @(negedge sample_wide) begin
     if (!pd && unit >= 0 && hold && !reset) begin
       settle_from_v   = vout;
-      settle_to_v     = pin(island_output(unit_charge + sum_charge, unit_c[unit], vcm))
+      settle_to_v     = pin(island_output(island_charge, unit_c[unit], vcm))
                         + (high_half ? additive_v : 0.0)
                         + draw(high_half ? hold_high_noise_v : hold_low_noise_v);
       settle_start_ns = $realtime;
