@@ -11,7 +11,7 @@ RUN_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD || echo 'with u
 TOLERANCE_CORNERS ?= tt,ss,ff
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
-.PHONY: all rtl model synth layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch clean
+.PHONY: all rtl model synth layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch averaging statistics repeatability-plot clean
 
 all: rtl model synth layout
 
@@ -102,6 +102,28 @@ mismatch: all
 	signoff sim $(CONFIG) scan --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch || status=1; \
 	$(PYTHON) benches/record_report.py mismatch --samples $(MISMATCH_SAMPLES) || status=1; \
 	exit $$status
+
+# readout model records, outside CI: block figures and noise terms from signoff runs of the stage
+# and noise testbenches, then the model
+RECORD_CORNERS := tt,ss,ff
+
+averaging: all
+	@mkdir -p build/records; $(RUN_COMMIT) > build/records/commit.txt
+	signoff sim $(CONFIG) stage --corner $(RECORD_CORNERS) --samples 0 -j 2 --out build/records/stage
+	signoff sim $(CONFIG) noise --corner $(RECORD_CORNERS) --samples 0 -j 2 --out build/records/noise
+	$(PYTHON) -m lifecap.records averaging
+	$(MAKE) repeatability-plot
+
+statistics: all
+	@mkdir -p build/records; $(RUN_COMMIT) > build/records/commit.txt
+	signoff sim $(CONFIG) stage --corner tt --samples 0 --out build/records/stage
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/records/noise
+	$(PYTHON) -m lifecap.records statistics
+
+# datasheet plot from the averaging record, a generated file committed under doc/plots
+repeatability-plot:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m lifecap.repeatability_plot
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,0 +1,34 @@
+import pytest
+
+from lifecap import model
+
+TRUTH = [1e-12 * (1 + 0.001 * (unit - 7.5)) for unit in range(16)]
+
+
+def test_compare_known_answer():
+    vn = [0.3 * value / 1e-12 for value in TRUTH]
+    modelled = list(vn)
+    modelled[3] += 30e-6
+    result = model.compare({"truth": TRUTH, "vn": vn}, modelled)
+    assert result["worst_unit"] == 3
+    # 30 uV on one unit of sixteen at 0.3 V: (15/16) of 0.01 %
+    assert result["model_error_pct"] == pytest.approx(0.01 * 15 / 16, rel=2e-3)
+    assert result["residue_uv"] == pytest.approx(30 * 15 / 16, rel=2e-3)
+
+
+@pytest.mark.parametrize("unit", [0, 15])
+def test_compare_finds_the_worst_in_either_order(unit):
+    vn = [0.3 * value / 1e-12 for value in TRUTH]
+    modelled = list(vn)
+    modelled[unit] -= 20e-6
+    modelled[15 - unit] += 10e-6
+    assert model.compare({"truth": TRUTH, "vn": vn}, modelled)["worst_unit"] == unit
+
+
+def test_feedback_capacitance_read_once():
+    text = "@c.xtop.xarray.x201.c1[capacitance] = 1.000120e-12\n"
+    assert model.feedback_capacitance(text, "X201") == pytest.approx(1.00012e-12)
+    with pytest.raises(model.ModelError):
+        model.feedback_capacitance(text + text, "X201")
+    with pytest.raises(model.ModelError):
+        model.feedback_capacitance("", "X201")
