@@ -5,6 +5,7 @@ and the readout model runs on the same read-back capacitances with its noise off
 """
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -38,7 +39,8 @@ def feedback_capacitance(text, feedback):
 
 def transistor_scan(run, netlist_text):
     run_dir = run["dir"]
-    units = scan.write_deck(run_dir, run["corner"], run["header"], netlist_text, "chosen", "digital")
+    tolerance = os.environ.get("LIFECAP_SCAN_TOLERANCE", "chosen")
+    units = scan.write_deck(run_dir, run["corner"], run["header"], netlist_text, tolerance, "digital")
     feedback = deviations.find_feedback(netlist_text)
     add_feedback_print(run_dir, feedback)
     output, cpu, _ = scan.run_ngspice(run_dir, "scan.sp")
@@ -46,7 +48,8 @@ def transistor_scan(run, netlist_text):
     halves = scan.sample_record(run_dir / "scan_waves.txt", run["vdd"])
     scan.write_record(run_dir / "scan_record.csv", halves)
     vn = record.unit_vn(record.read_record(run_dir / "scan_record.csv"))[0]
-    return {"truth": truth, "feedback": feedback_capacitance(output, feedback), "vn": vn, "cpu_s": cpu}
+    return {"truth": truth, "feedback": feedback_capacitance(output, feedback), "vn": vn, "cpu_s": cpu,
+            "options": scan.simulator_options(tolerance)}
 
 
 def model_scan(run, blocks_path, truth, feedback):
@@ -88,7 +91,7 @@ def main(argv=None):
 
     print("\n".join(stage.report(blocks, run)))
     print(f"field scan of the scrambled units at {run['corner']}, transistors with the extracted array "
-          f"({scan.simulator_options('chosen')}), and the readout model on the same read-back capacitances, noise off")
+          f"({transistors['options']}), and the readout model on the same read-back capacitances, noise off")
     print(f"feedback unit {transistors['feedback'] * 1e12:.6f} pF (read back)")
     print("unit  true_pct  transistor_pct  model_pct  model_minus_transistor_pct  vn_transistor_v  vn_model_v")
     for unit in range(deviations.UNITS):

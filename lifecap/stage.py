@@ -8,6 +8,7 @@ misses between the two halves.
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -401,7 +402,11 @@ def measure(run, label="stage"):
     loop = loop_figures(loop_output, run)
     loop["feedback_wiring_f"] = loop["coupling_f"] - feedback_c
 
-    options = scan.simulator_options(run.get("tolerance", "chosen"))
+    # the scan's tolerance, or the one LIFECAP_SCAN_TOLERANCE names for a check at half of it
+    tolerance = os.environ.get("LIFECAP_SCAN_TOLERANCE", "chosen")
+    if tolerance not in scan.TOLERANCES:
+        raise StageError(f"LIFECAP_SCAN_TOLERANCE={tolerance}; known: {', '.join(scan.TOLERANCES)}")
+    options = scan.simulator_options(tolerance)
     (run_dir / f"{label}_tran.sp").write_text(transient_deck(run, cells, units, feedback, options))
     tran_output, tran_cpu, _ = scan.run_ngspice(run_dir, f"{label}_tran.sp")
     time_axis, waves = read_waves(run_dir / "stage_waves.txt", len(PROBES))
