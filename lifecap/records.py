@@ -69,10 +69,14 @@ def read_pairs(path):
 
 
 def run_folder(bench, corner):
-    folder = BUILD / bench / "spec" / bench / corner
-    if not folder.is_dir():
-        raise RecordsError(f"{folder} is missing; run the make target, which runs the {bench} testbench first")
-    return folder
+    """The corner's run of a testbench; a row's conditions may add to the folder's name (tt_temp_85)."""
+    runs = BUILD / bench / "spec" / bench
+    found = [folder for folder in sorted(runs.glob(f"{corner}*"))
+             if folder.is_dir() and (folder.name == corner or folder.name.startswith(corner + "_"))]
+    if len(found) != 1:
+        raise RecordsError(f"{len(found)} runs of the {bench} testbench at {corner} in {runs}, expected one; "
+                           "the make target runs it first")
+    return found[0]
 
 
 def corner_inputs(corner):
@@ -86,12 +90,14 @@ def corner_inputs(corner):
 
     noise_dir = run_folder("noise", corner)
     terms = printed_figures((noise_dir / "run.log").read_text(), NOISE_TERMS + ("noise_uv",))
-    temperature = re.search(r"^\.temp\s+(\S+)", (noise_dir / "header.spice").read_text(), re.M)
+    temperature = re.search(r"^\.temp\s+(\S+)", (noise_dir / "run.sp").read_text(), re.M)
+    if not temperature:
+        raise RecordsError(f"{noise_dir / 'run.sp'} has no .temp line")
     noise = BUILD / f"noise_{corner}.txt"
     noise.write_text("".join(f"{name} {terms[name]:.6f}\n" for name in NOISE_TERMS))
     return {
         "blocks": blocks, "unit_c": read_back["unit0"], "feedback_c": read_back["feedback"],
-        "noise": noise, "terms": terms, "temperature": temperature.group(1) if temperature else "unknown",
+        "noise": noise, "terms": terms, "temperature": temperature.group(1),
     }
 
 
