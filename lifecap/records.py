@@ -308,18 +308,19 @@ def statistics_record():
              f"{100 * statistics.fmean(within):.4f} %", "not given"],
             [f"readout error at {AVERAGED}-sample averaging, all units of all arrays",
              f"sigma {100 * statistics.pstdev(errors):.5f} %, worst {100 * worst:.5f} %", "not given"],
-            [f"repeatability, sigma of the difference of two consecutive results of one array, {AVERAGED} samples",
+            [f"repeatability, sigma of the difference of two consecutive results of one array, {AVERAGED} samples averaged",
              f"{100 * min(repeated[AVERAGED]):.5f} to {100 * max(repeated[AVERAGED]):.5f} % by unit "
              f"({REPEATED_RESULTS} results)", "not given"],
-            [f"the same, {PAPER_CYCLES} samples",
+            [f"the same, {PAPER_CYCLES} samples averaged",
              f"{100 * min(repeated[PAPER_CYCLES]):.5f} to {100 * max(repeated[PAPER_CYCLES]):.5f} % by unit "
-             f"({PAPER_RESULTS} results)", "0.0025 %, short-term repeatability"],
+             f"({PAPER_RESULTS} results)", "0.0025 %, over 50 chips and 100 repetitions"],
         ])
     lines += [
-        "The spread across arrays is set by the kit's mismatch term, which is larger than the",
-        "published chip's, so the two first rows are not expected to agree. The published",
-        "repeatability is quoted as one sigma, and the model's column is the sigma of the",
-        "difference of two results, which is the square root of two larger than that of one result.",
+        "The spread across arrays follows the kit's mismatch term for this unit, and the published",
+        "chip was made in another process with other units, so the first row is not expected to",
+        "agree. Both repeatability figures are the sigma of the difference of two consecutive",
+        "results of the same unit, as the publication defines it. The model's noise terms are those",
+        f"of the noise testbench at {inputs['temperature']} C, the temperature of its sign-off row.",
         "",
         f"Made by ``make statistics`` on commit {commit_text()}: ``signoff sim`` of the stage and noise",
         "testbenches at tt, then ``python3 -m lifecap.records statistics``, which generated this",
