@@ -189,6 +189,7 @@ def averaging_record():
         f"averaged result takes the mean Vn of {AVERAGED} consecutive pairs before the ratio.",
         f"Each corner ran {AVERAGED * AVERAGING_RESULTS} scans with a fixed named seed, which give",
         f"{AVERAGED * AVERAGING_RESULTS} single results and {AVERAGING_RESULTS} averaged ones a unit.",
+        "The noise testbench runs at 85 C, the temperature of its sign-off row, at every corner.",
         "",
     ]
     header = ["Corner", "Noise testbench at", "Noise terms per half (unit, summing node, hold low, hold high)",
@@ -210,7 +211,7 @@ def averaging_record():
     lines += [
         "The bias column is the largest difference between a unit's mean over the averaged results",
         "and its set deviation. It holds the stage's additive term and finite gain, which the model",
-        "carries, and no noise beyond what the averaged results leave.",
+        f"carries, and the noise left in the mean of the {AVERAGING_RESULTS} averaged results.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
