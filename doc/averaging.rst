@@ -9,6 +9,7 @@ testbench's terms at that corner. One result is the dCn/<C> of one CDS pair a un
 averaged result takes the mean Vn of 64 consecutive pairs before the ratio.
 Each corner ran 6400 scans with a fixed named seed, which give
 6400 single results and 100 averaged ones a unit.
+The noise testbench runs at 85 C, the temperature of its sign-off row, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,7 @@ Each corner ran 6400 scans with a fixed named seed, which give
 
 The bias column is the largest difference between a unit's mean over the averaged results
 and its set deviation. It holds the stage's additive term and finite gain, which the model
-carries, and no noise beyond what the averaged results leave.
+carries, and the noise left in the mean of the 100 averaged results.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +170,7 @@ carries, and no noise beyond what the averaged results leave.
      - 0.0660 %
      - 0.00755 %
 
-Made by ``make averaging`` on commit 6f39b18: ``signoff sim`` of the stage and
+Made by ``make averaging`` on commit 19224fe: ``signoff sim`` of the stage and
 noise testbenches at tt, ss and ff, then ``python3 -m lifecap.records averaging``, which
 generated this file and build/records/averaging.csv. The plot doc/plots/repeatability.png
 is drawn from that file by ``python3 -m lifecap.repeatability_plot``.
