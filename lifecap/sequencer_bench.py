@@ -35,6 +35,8 @@ STAGE = {
     "feedback_wiring_f": 2e-15,
     "top_injection_c": 4e-16,
     "reset_injection_c": -3e-16,
+    "bottom_injection_c": 6e-15,
+    "hold_injection_c": -5e-15,
     "additive_v": 2e-3,
     "tau_s": 40e-9,
     "buffer_offset_v": 1e-3,
