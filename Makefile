@@ -11,7 +11,7 @@ RUN_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD || echo 'with u
 TOLERANCE_CORNERS ?= tt,ss,ff
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
-.PHONY: all rtl model synth layout layout-tools layout-plot tools test test-python test-sequencer sequencer sequencer-reset scan tolerance plots signoff crossings mismatch averaging statistics repeatability-plot clean
+.PHONY: all rtl model synth layout layout-tools layout-plot tools test test-python test-sequencer sequencer sequencer-reset scan tolerance plots datasheet signoff crossings mismatch averaging statistics repeatability-plot clean
 
 all: rtl model synth layout
 
@@ -89,6 +89,17 @@ plots: tools all
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff sim $(CONFIG) scan --corner tt --samples 0; grep -q '^unit_error_pct = ' $(SCAN_RUNS)/tt/command.log
 	$(PYTHON) -m lifecap.waveform $(SCAN_RUNS)/tt
+
+# datasheet table and plots from the output folders of a whole signoff run of each configuration
+# (make signoff, or .ci/run's), generated files committed under doc/
+MONITOR_RUN ?= build/signoff/lifecapmonitor
+ARRAY_RUN ?= build/signoff/lifecap_array
+RUN_LABEL ?= the signoff run in $(MONITOR_RUN) and $(ARRAY_RUN)
+datasheet: tools
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m lifecap.characteristics --run signoff/lifecapmonitor.toml $(MONITOR_RUN) \
+	  --run signoff/lifecap_array.toml $(ARRAY_RUN) --label "$(RUN_LABEL)"
+	$(PYTHON) -m lifecap.datasheet_plots $(MONITOR_RUN)
 
 # each block's shortest testbench at the crossings of the ranges, outside CI; a missed row is
 # recorded in doc/crossings.rst and fails the target
