@@ -11,7 +11,7 @@ RUN_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD || echo 'with u
 TOLERANCE_CORNERS ?= tt,ss,ff
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
-.PHONY: all rtl synth layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch clean
+.PHONY: all rtl synth flow layout layout-tools layout-plot tools test test-python test-sequencer scan tolerance plots signoff crossings mismatch clean
 
 all: rtl synth layout
 
@@ -25,12 +25,25 @@ build/rtl/lifecap_sequencer_tb.vvp: rtl/lifecap_sequencer.sv tests/sequencer/lif
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# gate-level sequencer on sky130_fd_sc_hd at tt, for the reset test and the power testbench
-synth: build/synth/lifecap_sequencer.v
+# gate-level sequencer on sky130_fd_sc_hd at tt, for the reset test, and as kit-cell transistors for
+# the power testbench, its pins in the order of the d_cosim view
+SEQUENCER_PINS := clk rst_n wake tm strobe pd $(foreach unit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,sel$(unit)) \
+  reset sample sample_wide hold ref_vref1 ref_vcm valid frame busy
+
+synth: build/synth/lifecap_sequencer.v build/synth/lifecap_sequencer.spice
 
 build/synth/lifecap_sequencer.v: rtl/lifecap_sequencer_synth.tcl rtl/lifecap_sequencer.sv
 	mkdir -p build/synth
 	SYNTH_OUTPUT=$@ yosys -q -l build/synth/lifecap_sequencer.log -c $<
+
+build/synth/lifecap_sequencer.spice: build/synth/lifecap_sequencer.v lifecap/gate_netlist.py
+	$(PYTHON) -m lifecap.gate_netlist $< $@ --pins $(SEQUENCER_PINS)
+
+# the sequencer through the stock OpenROAD flow, with its figures; FLOW_WORK is its WORK_HOME
+FLOW_WORK ?= build/flow
+
+flow:
+	$(PYTHON) -m lifecap.flow $(FLOW_WORK)
 
 layout: build/gds/lifecap_array.gds
 
