@@ -178,8 +178,11 @@ by rerunning its CI on a clean clone. Each case below was shown on that circuit.
    * - L5
      - The active current leaves out the sequencer, which runs as RTL in d_cosim.
      - minor
-     - The power testbench is to simulate the synthesised sequencer as kit-cell transistors.
-     - Not built yet: it waits for the synthesised sequencer, and stands in signoff/pending.
+     - The power testbench simulates the synthesised sequencer as kit-cell transistors, fed from
+       its own vccd source, and counts its current in the active figure.
+     - active_current row at tt and pd_current row at ff. The testbench prints the sequencer's
+       share (seq_current_ma) beside the total, averaged from the first to the third rising
+       edge of valid in the field scan.
    * - L6
      - Once drawn, 0.2 fF of coupling that differs between units, from the OTA output to one
        top plate or from one moving bottom-plate wire to the summing net, moves that unit by
