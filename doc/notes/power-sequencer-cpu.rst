@@ -39,6 +39,10 @@ Sparse 1.3 and 657 s with KLU (copies of the deck that signoff wrote, run with p
      - 0.0521894
      - 0.0521898
 
+At ff the landed 6 us deck gave 0.397104 mA, 0.0184989 mA and 5.27078 nA with Sparse 1.3 in
+894 s, and 0.39723 mA, 0.018624 mA and 5.2707 nA with KLU, for the same three figures. The
+sequencer's share moves by 0.7 % between the solvers and the total by 0.03 %.
+
 The landed deck took 485 s at tt and 499 s at ff
 (``signoff sim signoff/lifecapmonitor.toml power --corner tt --samples 0``, and ``--corner ff``),
 against 227 s and 210 s for the deck with d_cosim, all on this machine with other jobs beside
