@@ -1,6 +1,6 @@
 lifecap supply current in power-down and during a scan
-* KLU halves the CPU time of this deck's 2,800 transistors and gives the same currents as the
-* default solver
+* KLU halves the CPU time of this deck, whose sequencer adds 2,320 transistors, and gives the
+* same currents as the default solver
 .options klu
 .include $ROOT/cells/lifecap_top.spice
 .include $ROOT/build/synth/lifecap_sequencer.spice

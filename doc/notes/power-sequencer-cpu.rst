@@ -4,7 +4,7 @@ Power testbench CPU time with the sequencer on transistors
 Symptom
 -------
 
-With the synthesised sequencer in place of its d_cosim view (191 kit cells, about 2,600
+With the synthesised sequencer in place of its d_cosim view (191 kit cells, 2,320
 MOSFETs beside the 700 of the analog blocks and the extracted array), the power testbench took
 1,296 s of CPU at tt instead of 225 s, over the same 7.5 us transient and with the default
 Sparse 1.3 solver. Every kit BSIM4 device brings its inner nodes, so the matrix grew about four
