@@ -70,14 +70,18 @@ Open items also stand in ``signoff/pending``.
        row at every corner.
      - serious
      - Faults aim at rows of one short run. The scan's CPU time and the CI time are recorded.
-     - README, results table.
+     - README, results table, and doc/notes/ci-time.rst, which measures each testbench's CPU
+       time and traces the CI time to the array configuration's chain of runs.
    * - 8
      - The model carries only what CDS cancels, so it predicts almost no error, while 35 uV of
        settling, asymmetry and coupling miss the model agreement row.
      - serious
      - The model also carries the additive term K from block runs at both reference levels and
        the settling residue.
-     - model_agreement row. The readout model is not built yet.
+     - model_agreement row at tt, ss and ff, whose model testbench also prints the model's
+       residue against the transistors in uV. The stage testbench's project row
+       stage_additive_term holds K within 2 mV, and the planted fault top_plate_full_met4
+       fails it.
    * - 9
      - valid rose 187.5 ns after the charge transfer began, before the output had settled.
      - minor

@@ -80,14 +80,19 @@ tolerance, so the 5 minute target is not met reliably and stands in `signoff/pen
 | Command | What it does |
 |---|---|
 | `make scan` | field scan of the sixteen units on transistors with the extracted array and the sequencer in the loop, through `signoff sim signoff/lifecapmonitor.toml scan --corner $(CORNER) --samples 0`; prints each unit's set, true and read ΔCn/<C>, its error and the worst error (`CORNER=ss` or `ff` for the others) |
-| `make test` | the sequencer's Icarus testbench and the Python tests of the measurement code |
-| `make` | builds the sequencer for co-simulation, its testbench and the array's layout (build/gds/lifecap_array.gds) |
+| `make test` | the sequencer's self-checking testbench around the readout model and its reset test (RTL and gate-level netlist), and the Python tests of the measurement code |
+| `make` | builds the sequencer for co-simulation, the readout model's testbench, the gate-level sequencer and its SPICE view (yosys, sky130_fd_sc_hd) and the array's layout (build/gds/lifecap_array.gds) |
 | `make layout` | the array's layout from layout/lifecap_array.py (klayout.db) |
 | `make layout-plot` | redraws doc/plots/lifecap_array_layout.png from the built layout |
+| `make flow` | the sequencer through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast Liberty, 5 % derate), printing violations, slacks and areas |
+| `make sequencer`, `make sequencer-reset` | the sequencer's two testbenches alone |
 | `make plots` | redraws doc/plots/scan_waveform.png from a signoff scan at tt (needs matplotlib, installed on first use) |
+| `make datasheet` | doc/characteristics.rst and the datasheet's plots of per-unit error, noise spectrum and wake-up, from the output folders of a whole `signoff run` of both configurations |
 | `make tolerance` | the scan at tt, ss and ff at its tolerance, at half of it and with an analog tester clock, printing the largest per-unit shift (about 25 minutes on 8 cores) |
 | `make mismatch` | 16 fixed-seed mismatch samples of the scan at tt, written to doc/mismatch.rst |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
+| `make averaging` | the readout model's repeatability from one CDS pair and from the mean of 64 at each corner, written to doc/averaging.rst |
+| `make statistics` | the readout model on 300 fixed-seed arrays with the kit's MIM mismatch, and repeated scans of one array, written to doc/statistics.rst; `make repeatability-plot` draws doc/plots/repeatability.png |
 | `make signoff` | `signoff run` of both configurations |
 
 `make scan`, `make test` and `make` install what they need on a fresh machine (pytest with pip,
@@ -96,9 +101,10 @@ installs (externally managed) needs pytest from apt (`python3-pytest`), which `.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with pytest, the
-klayout Python module (the machine's `PYTHON_EXE` has it), Magic and Netgen (used by signoff for
-DRC, LVS and extraction), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys (with read_slang),
+OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` (platform sky130hd), Python 3 with
+pytest, the klayout Python module (the machine's `PYTHON_EXE` has it), Magic and Netgen (used by
+signoff for DRC, LVS and extraction), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command
 that judges every row of the specification from the project's own benches (`signoff help`). The
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which CI prints.
@@ -109,12 +115,14 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 |---|---|
 | cells/ | one SPICE subcircuit a block: lifecap_array, lifecap_ota, lifecap_buffer, lifecap_bias, and lifecap_top, which joins them with the sequencer's output drivers |
 | layout/ | the array's klayout.db layout script and the script that draws its picture |
-| rtl/ | lifecap_sequencer.sv |
+| rtl/ | lifecap_sequencer.sv and its yosys synthesis script |
+| model/ | the real-number readout model (lifecap_readout.sv) and its field-scan testbench |
+| flow/ | the sequencer's OpenROAD configuration, constraints and run script |
 | benches/ | ngspice testbenches of the sign-off rows, the sequencer's d_cosim wrapper, the crossing corners and the generator of the records of runs too long for CI |
-| lifecap/ | measurement code: unit editing, record reading, ΔCn/<C>; the command testbenches (scan, droop, array charge), the tolerance run and the waveform plot |
-| tests/ | Python tests with their inputs in tests/cases, the sequencer's Icarus testbench, the planted faults in tests/faults |
+| lifecap/ | measurement code: unit editing, record reading, ΔCn/<C>; the command testbenches (scan, stage, model, droop, array charge, sequencer, sequencer reset, flow), the gate-level netlist's SPICE writer, the records of the model, the tolerance run and the plot and table generators |
+| tests/ | Python tests with their inputs in tests/cases, the sequencer's Icarus testbench and reset test, the planted faults in tests/faults |
 | signoff/ | the two sign-off configurations (lifecapmonitor of kind models, lifecap_array of kind analog), the copied limits and the pending list |
-| doc/ | datasheet, design review table, design notes, crossings and mismatch records, plots |
+| doc/ | datasheet and its characteristics table, readout model, sequencer testbenches, design review table, design notes, crossings, mismatch, averaging and statistics records, plots |
 
 The reference for the measurement is "A Precision Mismatch Measurement Technique for Integrated
 Capacitor Array Using a Switched Capacitor Amplifier", section II.A.
