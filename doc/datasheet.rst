@@ -13,6 +13,42 @@ line changes between them, in a gap when no top plate is on the summing node, so
 injection, gate coupling, amplifier offset and top-plate parasitics are common to both halves and
 cancel. No trim is used.
 
+Block diagram
+-------------
+
+::
+
+   bench:  ibias 10 uA     vref1 1.2 V   vcm 0.9 V                     tester pin
+              |               |            |                          1 kOhm  20 pF
+        +-----+-----+   +-----+------------+------+  sum  +-----+ out +--------+ pad
+        | bias      |   | array: 16 unit tiles,   |------>| OTA |---->| buffer |--[1k]--+--||--
+        | mirror,pd |   | feedback unit + reset,  |<------|     |     |        |
+        +-----------+   | reference line, dummies |  out  +-----+     +--------+
+              ^ pd      +------------^------------+
+              |                      | sel0..15, reset, sample, sample_wide, hold, ref_vref1, ref_vcm
+    clk 16 MHz, rst_n, wake, tm, strobe --> lifecap_sequencer --> valid, frame, busy
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Design
+   * - lifecap_array
+     - 16 unit tiles and the feedback unit with its T-switch reset, the reference-line select and
+       a ring of grounded dummies, drawn and extracted
+   * - lifecap_ota
+     - NMOS-input folded-cascode OTA with power-down switches, schematic
+   * - lifecap_buffer
+     - two-stage Miller unity follower driving the tester pin, schematic
+   * - lifecap_bias
+     - mirrors the bench current to the OTA and buffer, input branch kept on in power-down,
+       schematic
+   * - lifecap_sequencer
+     - SystemVerilog on sky130_fd_sc_hd, routed by the stock OpenROAD flow
+   * - readout model
+     - real-number SystemVerilog model of the stage, for the records too long for transistor
+       runs (doc/readout_model.rst)
+
 Waveforms
 ---------
 
@@ -66,6 +102,34 @@ Pins
      - out
      - CMOS
      - held output settled, first half of unit 0 (Vref1), scan or test mode in progress
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - vdda, vccd
+     - 1.62 to 1.98 V
+     - corners tt 1.8 V, ss 1.62 V, ff 1.98 V
+   * - temperature
+     - -40 to 85 C
+     - corners tt 27 C, ss -40 C, ff 85 C; noise, droop and power-down rows at 85 C
+   * - ibias
+     - 10 uA into the pin
+     - off for the power-down row
+   * - vref1, vcm
+     - 1.2 V and 0.9 V through 100 Ohm
+     - every bench-fed pin carries 5 pF of pad, ESD and trace
+   * - clk
+     - 16 MHz, 1 ns edges
+     - one tick 62.5 ns
+   * - out load
+     - 1 kOhm and 20 pF
+     - the tester's analog pin
 
 Timing
 ------
@@ -126,6 +190,13 @@ output is held with valid high until the next strobe. Strobes are taken only whi
 or while the sequencer waits for its first strobe. Entering test mode and rst_n restart at unit 0,
 Vref1 half, which frame marks.
 
+The sequencer was placed and routed by the stock OpenROAD flow (``make flow``, flow/run.sh) on
+sky130_fd_sc_hd at 16 MHz, timed at the kit's slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+-40 C) Liberty with a 5 % derate on cells and nets and 12.5 ns input and output budgets. In the
+sign-off run named under Electrical characteristics it had no routing, antenna, placement, slew,
+capacitance or fanout violation, a worst setup slack of 47.29 ns (slow corner) and a worst hold
+slack of 0.106 ns (fast corner, against a flow hold margin of 0.1 ns).
+
 Reading a record
 ----------------
 
@@ -153,13 +224,114 @@ both cross every unit the same way.
 
    The drawn array, from the built GDS (``make layout-plot``, a generated file).
 
-The area of the drawn array is given with the results in the project README. The OTA, buffer, bias
-block and the sequencer are not drawn yet, so they have no area figure here.
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - lifecap_array, 5 x 8 sites with the dummy ring
+     - 30,524 um2
+     - drawn layout (lifecap_array.area_um2 of signoff/lifecap_array.toml)
+   * - lifecap_sequencer
+     - 6,681 um2 core (7,460 um2 die, 2,972 um2 of standard cells, 330 cells with taps and
+       timing buffers)
+     - routed by the flow (flow.core_area_um2, flow.die_area_um2, flow.cell_area_um2)
+   * - lifecap_ota, lifecap_buffer, lifecap_bias
+     - not drawn
+     - no layout exists; "lifecapmonitor architecture", section Budgets, estimates about
+       0.01 mm2 for the three
+
 
 Electrical characteristics
 --------------------------
 
-The measured figures, each with the run, corner and netlist that made it, are in the results
-table of the project README. The array is simulated from its extracted layout (capacitance only)
-in every testbench that contains it; the OTA, buffer and bias block are schematics with junction
-areas and estimated wire loads.
+The table below is generated from the figures of the sign-off run it names. In every testbench
+that contains the array, the array is its extracted layout (capacitance only), and the OTA,
+buffer and bias block are schematics with junction areas and estimated wire loads. The noise rows
+are .noise estimates, because ngspice has no periodic noise analysis. The active current counts
+the bias, the OTA, the buffer, the array's gating and the sequencer as kit-cell transistors (its
+share 0.0100 mA at tt and 0.0186 mA at ff); the kit's cell netlists carry no junction areas or
+cell wiring, and the same cells extracted from the kit's layout drew 22.7 uA against 10.0 uA in a
+run of the sequencer alone at tt (doc/notes/power-sequencer-cell-junctions.rst).
+
+.. include:: characteristics.rst
+
+Error budget
+------------
+
+Each term of the per-unit error budget ("lifecapmonitor architecture", section Budgets) is set
+beside the figure that measures it. The block figures are printed by the model testbench at each
+corner of the same sign-off run, on the extracted array. A 0.3 V step and a unit 0.5 % off the
+mean convert each term to microvolts at the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget
+     - Measured over tt, ss, ff
+     - Where it comes from
+   * - finite gain
+     - 1 uV
+     - A = 7,730 to 9,031, so 0.5 % in Cn moves the loop factor by at most 0.2 uV
+     - OTA in its loop, model testbench (carried by the model)
+   * - additive term K
+     - 2 mV, 11 uV equivalent
+     - K = 1.09 to 1.45 mV, 5.5 to 7.3 uV equivalent
+     - stage block runs at both reference levels (carried by the model; row stage_additive_term)
+   * - settling
+     - 5 uV
+     - tau = 20.6 to 29.3 ns over the 437.5 ns of ticks 9 to 15, at most 0.1 uV
+     - hold step of the stage (carried by the model)
+   * - coupling spread between tiles
+     - 10 uV
+     - 1.2 to 2.1 uV (0.00041 to 0.00071 % of charge per unit)
+     - the array's own charge row on the extracted array
+   * - switching asymmetry, coupling and all other unmodelled terms
+     - 25 uV
+     - 0.77 to 2.21 uV
+     - the model's residue against the transistor scan
+   * - simulator tolerance
+     - 5 uV
+     - 3.61 uV
+     - ``make tolerance`` at commit fffe746 (doc/notes/scan-tolerance.rst)
+   * - per-unit error, one CDS pair
+     - 60 uV (0.02 %)
+     - 7.2 to 9.0 uV without mismatch, up to 23 uV with transistor and MIM mismatch
+     - scan on transistors, rows function_corners and unit_error
+
+The readout model agrees with the transistors within 0.00026 % at tt, 0.00050 % at ss and
+0.00075 % at ff (row model_agreement, limit 0.01 %). Most of the transistors' 0.0024 to 0.0030 %
+without mismatch is the term K, which the model carries.
+
+Curves
+------
+
+.. figure:: plots/unit_error.png
+
+   Per-unit error of one CDS pair at tt, ss and ff on the extracted array, without mismatch and
+   in the four mismatch samples of each corner, from the scan runs of the sign-off run named
+   above (``make datasheet``, a generated file).
+
+.. figure:: plots/noise_spectrum.png
+
+   Output noise density at the tester pin in the hold configuration at Vcm + 0.3 V and 85 C, at
+   each corner, from the noise testbench of the same run (.noise estimate, generated file).
+
+.. figure:: plots/wakeup.png
+
+   Wake-up after 20 us of power-down at tt, 1.8 V, 27 C, with 5 pF on the ibias pin, from the
+   wake-up testbench of the same run (generated file). The first CDS pair ends 2.63 us after the
+   rising wake.
+
+.. figure:: plots/repeatability.png
+
+   Repeatability of each unit's dCn/<C> from one CDS pair and from the mean of 64, from the
+   readout model (``make averaging`` and ``make repeatability-plot``, doc/averaging.rst, a
+   generated file). These figures come from the model, not from a transistor simulation.
+
+The drawn array is shown under Layout, and the first CDS pair of a field scan under Waveforms.

@@ -73,3 +73,37 @@ Changes
   (``nice -n 10``), so the array's chain keeps its cores and the monitor's runs fill the others.
 
 The CI time after these changes is given in the README with the run that made it.
+
+Result
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run on a clean clone
+     - CI time
+     - Array configuration
+     - Monitor spec
+     - Monitor faults
+   * - commit e8bc113, before
+     - 2294 s
+     - 960 s spec and 1029 s fault
+     - 1939 s
+     - 349 s (one fault)
+   * - commit 06073dc, the logic fault's entry missing
+     - 1782 s
+     - 449 s spec and 407 s fault
+     - 1620 s
+     - 153 s (two faults)
+   * - commit 56ef1a8
+     - 1935 s
+     - 383 s spec and 426 s fault
+     - 1610 s
+     - 320 s (three faults)
+
+Both later runs contain the readout model's testbench (one more field scan a corner), the stage
+testbench, the flow and the sequencer as kit-cell transistors in the power testbench (about
+490 s of CPU a corner against 150 s before). The array's configuration no longer sets the CI
+time. The monitor's spec check holds 15 field scans and 3 model runs of 360 to 460 s each, with the
+machine full, so it cannot end much before 1600 s on eight cores, and its faults run after it.
+The budget is still missed by 135 s, and it stands in signoff/pending.

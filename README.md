@@ -23,56 +23,79 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 
 ## Results
 
-Every figure below is from one run, `.ci/run` on a clean clone of commit e8bc113 (the circuits,
-layout and benches of this commit; later commits change documents, signoff/pending, a comment
-of the array's netlist and the layout script's width table, whose GDS is identical to the run's),
-started with an empty HOME and a bare system PATH. Its `signoff run` ended SIGNOFF PASS for
-lifecap_array and SIGNOFF OPEN for lifecapmonitor, whose only open items are the rows of the
-readout model, the sequencer's benches and its flow listed in `signoff/pending`; the run exited 0.
-It took 38 min 14 s on 8 cores (2294 s), over the 30 minute budget, which stands in
-`signoff/pending`. No figure comes from the work tree's own `build/signoff`, whose last
-lifecapmonitor run was a partial one (`--only`). In every testbench that contains the array, the array is its extracted layout
-(capacitance only) and the OTA, buffer and bias block are schematics with junction areas and
-estimated wire loads; signoff names such a run "on the schematic". buffer_phase_margin has no
-array and is schematic only. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V,
-85 C). The noise rows are .noise estimates at 85 C.
+Every figure below is from one run, `.ci/run` on a clean clone of commit 56ef1a8, started with
+an empty HOME and a bare system PATH (later commits change documents and signoff/pending only).
+Its `signoff run` ended SIGNOFF PASS for both configurations, lifecapmonitor and lifecap_array,
+with every planted fault caught, and the run exited 0. It took 32 min 15 s on 8 cores (1935 s), over the 30 minute budget, which stands in `signoff/pending`. In every testbench that
+contains the array, the array is its extracted layout (capacitance only) and the OTA, buffer and
+bias block are schematics with junction areas and estimated wire loads; signoff names such a run
+"on the schematic". buffer_phase_margin has no array and is schematic only. The corners are tt
+(1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 85 C). The noise rows are .noise estimates at
+85 C. The datasheet's characteristics table (doc/characteristics.rst) is generated from the same
+run and gives min, typical and max for every row.
 
-| Row | Limit | Worst | At | Range over the run | Bench | Array |
+| Row | Limit | Worst | At | Range over the run | Bench | Source |
 |---|---|---|---|---|---|---|
-| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0024 % | tt | | scan | extracted |
-| function_corners | ≤ 0.02 % | 0.0030 % | ff | 0.0024 to 0.0030 % | scan | extracted |
-| unit_error, transistor and MIM mismatch, 4 samples a corner | ≤ 0.02 % | 0.0077 % | ss, sample 4 | 0.0023 to 0.0077 % | scan | extracted |
-| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0024 % | ss | | scan | extracted |
-| noise per CDS result | ≤ 250 µVrms | 205 µV | ff | 178 to 205 µV | noise | extracted |
-| noise_sampled_unit, project row | ≥ 40 µV | 58.7 µV | ss | 58.7 to 68.3 µV | noise | extracted |
-| noise_high_level, project row | ≤ 10 mV | 0.046 mV | ss | 0.033 to 0.046 mV | noise | extracted |
-| wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.63 µs | tt | 2.6258 to 2.6261 µs | wakeup | extracted |
-| droop, held output over 20 µs | ≤ 100 µV | 10 µV | ff | | droop | extracted |
-| pd_current, vdda, bench bias off | ≤ 500 nA | 8.8 nA | ff | | power | extracted |
-| active_current, bias counted, sequencer not | ≤ 1.0 mA | 0.372 mA | tt | | power | extracted |
-| ota_phase_margin, hold | ≥ 60° | 84.9° | ff | 84.9 to 95.0° | ota_stability | extracted |
-| ota_reset_phase_margin (β = 1), project row | ≥ 60° | 66.8° | tt | 66.8 to 68.1° | ota_stability | extracted |
-| ota_phase_margin_ff_low_supply, project row (ff, 1.62 V, 85 C) | ≥ 60° | 86.2° | ff, 1.62 V | | ota_stability | extracted |
-| buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 72.9° | ff | 72.9 to 90.9° | buffer_stability | none |
-| array_charge_match, the array alone (signoff/lifecap_array.toml) | ≤ 0.005 % | 0.00070 % | ss | 0.00051 to 0.00070 % | array_charge | extracted |
+| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0024 % | tt | | scan | extracted array |
+| function_corners | ≤ 0.02 % | 0.0030 % | ff | 0.0024 to 0.0030 % | scan | extracted array |
+| unit_error, transistor and MIM mismatch, 4 samples a corner | ≤ 0.02 % | 0.0077 % | ss, sample 4 | 0.0023 to 0.0077 % | scan | extracted array |
+| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0024 % | ss | | scan | extracted array |
+| model_agreement, model against transistors | ≤ 0.01 % | 0.00075 % | ff | 0.00026 to 0.00075 % (residue 0.77 to 2.21 µV) | model | model and extracted array |
+| stage_additive_term K, project row | ≤ 2 mV | 1.45 mV | ff | 1.09 to 1.45 mV | stage | extracted array |
+| noise per CDS result | ≤ 250 µVrms | 205 µV | ff | 178 to 205 µV | noise | extracted array |
+| noise_sampled_unit, project row | ≥ 40 µV | 58.7 µV | ss | 58.7 to 68.3 µV | noise | extracted array |
+| noise_high_level, project row | ≤ 10 mV | 0.046 mV | ss | 0.033 to 0.046 mV | noise | extracted array |
+| wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.63 µs | ff | 2.6259 µs at every corner | wakeup | extracted array |
+| droop, held output over 20 µs | ≤ 100 µV | 10 µV | ff | | droop | extracted array |
+| pd_current, vdda, bench bias off | ≤ 500 nA | 5.3 nA | ff | | power | extracted array |
+| active_current, sequencer as kit-cell transistors counted | ≤ 1.0 mA | 0.382 mA | tt | sequencer's share 0.0100 mA | power | extracted array |
+| ota_phase_margin, hold | ≥ 60° | 84.9° | ff | 84.9 to 95.0° | ota_stability | extracted array |
+| ota_reset_phase_margin (β = 1), project row | ≥ 60° | 66.8° | tt | 66.8 to 68.1° | ota_stability | extracted array |
+| ota_phase_margin_ff_low_supply, project row (ff, 1.62 V, 85 C) | ≥ 60° | 86.2° | ff, 1.62 V | | ota_stability | extracted array |
+| buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 72.9° | ff | 72.9 to 90.9° | buffer_stability | schematic |
+| sequencer_bench, failures | 0 | 0 | | 16 cases | sequencer | RTL and model |
+| sequencer_reset, unknown outputs | 0 | 0 | | RTL 0, gate-level netlist 0 | sequencer_reset | RTL and netlist |
+| flow_violations | 0 | 0 | | | flow | routed sequencer |
+| setup_slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 47.29 ns | slow | 47.29 to 49.00 ns | flow | routed sequencer |
+| hold_slack | ≥ 0 ns | 0.106 ns | fast | 0.106 to 0.592 ns | flow | routed sequencer |
+| array_charge_match, the array alone (signoff/lifecap_array.toml) | ≤ 0.005 % | 0.00071 % | ss | 0.00041 to 0.00071 % | array_charge | extracted array |
 | lifecap_array DRC (KLayout deck and Magic), LVS | 0 errors, match | 0, match | | | | drawn |
 | lifecap_array.area_um2 | reported | 30,524 µm² | | | | drawn |
+| sequencer core area | reported | 6,681 µm² | | die 7,460 µm², cells 2,972 µm² | flow | routed |
 
-Both planted faults of the run were caught: bias_pulldown_on_pin by the wakeup row at every
-corner, and top_strap_beside_out by array_charge_match. The unit_error row was missed at ss
-mismatch sample 4 (0.0229 %) before the tiles' top-plate switch was made small; the cause and the
-runs that traced it are in doc/notes/unit-top-switch-spread.rst.
+The planted faults were caught: bias_pulldown_on_pin by the wakeup row at every corner,
+top_plate_full_met4 (a metal 4 strap over every top plate, drawn in the layout script) by
+stage_additive_term, sample_ends_with_reset by sequencer_bench, and top_strap_beside_out by
+array_charge_match. The model's fault is a slip in the layout script, because no slip tried in
+the OTA, buffer or bias schematics moved K (doc/readout_model.rst).
 
-Records of runs outside CI, on the drawn array with the small top-plate switch:
-`make tolerance` at commit fffe746 (doc/notes/scan-tolerance.rst: largest shift of a unit's Vn at
-half the tolerance 3.61 µV, with the analog tester clock 4.21 µV, both at ff, against 5 µV),
-the mismatch record at commit fffe746 (doc/mismatch.rst: 16 samples at tt, worst 0.0070 %; the
-make target's two commands were run by hand with `-j 5` beside make tolerance) and
-`make crossings` at commit 0b32dd9 (doc/crossings.rst: every row met at all five crossings).
+The sequencer's share of the active current comes from the kit's cell netlists, which carry no
+junction areas or cell wiring; the same cells extracted from the kit's layout drew 22.7 µA
+against 10.0 µA in a run of the sequencer alone at tt, which stands in `signoff/pending`
+(doc/notes/power-sequencer-cell-junctions.rst).
 
-Scan CPU time: at the chosen tolerance a scan took 331 to 337 s of ngspice CPU on one thread with
-three scans side by side on an idle machine, and 286 to 301 s in the loaded runs of make
-tolerance, so the 5 minute target is not met reliably and stands in `signoff/pending`
+Records of runs outside CI: `make tolerance` at commit fffe746 (doc/notes/scan-tolerance.rst:
+largest shift of a unit's Vn at half the tolerance 3.61 µV, with the analog tester clock 4.21 µV,
+both at ff, against 5 µV), the mismatch record at commit fffe746 (doc/mismatch.rst: 16 samples at
+tt, worst 0.0070 %; the make target's two commands were run by hand with `-j 5` beside make
+tolerance), `make crossings` at commit 0b32dd9 (doc/crossings.rst: every row met at all five
+crossings, with the power testbench of that commit, which ran the sequencer in d_cosim), and the
+readout model's records, whose figures come from the model: `make averaging` at commit 19224fe
+(doc/averaging.rst: σ of ΔCn/<C> 0.057 to 0.068 % from one CDS pair and 0.0063 to 0.0092 % from
+the mean of 64) and `make statistics` at commit 9ba8d50 (doc/statistics.rst: 300 arrays, spread
+of ΔCn/<C> 0.0204 to 0.0239 % by unit, repeatability at 100 samples 0.0075 to 0.0108 % against
+the published 0.0025 %).
+
+CI time: 1935 s (32 min 15 s) on 8 cores, over the 30 minute budget. The array's charge
+testbench and the wake-up testbench were shortened and the monitor's configuration runs at a
+lower priority beside the array's, which took the array's configuration from about 2000 s to
+809 s; the monitor's configuration is now the longest (spec 1610 s, faults 320 s). A run of
+commit 06073dc, whose configuration lacked the logic fault's entry, took 1782 s with its faults
+check at 153 s (doc/notes/ci-time.rst).
+
+Scan CPU time: in this run the fifteen scans took 359 to 439 s of ngspice CPU on one thread each
+with the machine full, and at the chosen tolerance three scans side by side on an idle machine
+took 331 to 337 s, so the 5 minute target is not met and stands in `signoff/pending`
 (doc/notes/scan-cpu-time.rst).
 
 ## Use
