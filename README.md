@@ -66,8 +66,8 @@ run and gives min, typical and max for every row.
 The planted faults were caught: bias_pulldown_on_pin by the wakeup row at every corner,
 top_plate_full_met4 (a metal 4 strap over every top plate, drawn in the layout script) by
 stage_additive_term, sample_ends_with_reset by sequencer_bench, and top_strap_beside_out by
-array_charge_match. The model's fault is a slip in the layout script, because no slip tried in
-the OTA, buffer or bias schematics moved K (doc/readout_model.rst).
+array_charge_match. The model's fault is a slip in the layout script, because a hold gate drawn
+too wide, tried first, moved K by only 5 µV (doc/readout_model.rst).
 
 The sequencer's share of the active current comes from the kit's cell netlists, which carry no
 junction areas or cell wiring; the same cells extracted from the kit's layout drew 22.7 µA
