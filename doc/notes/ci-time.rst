@@ -107,3 +107,9 @@ testbench, the flow and the sequencer as kit-cell transistors in the power testb
 time. The monitor's spec check holds 15 field scans and 3 model runs of 360 to 460 s each, with the
 machine full, so it cannot end much before 1600 s on eight cores, and its faults run after it.
 The budget is still missed by 135 s, and it stands in signoff/pending.
+
+In the run of 56ef1a8 the faults ran on two cores. The sequencer fault took 1 s and the layout
+fault ran beside the bias fault. The bias fault's wake-up runs at tt and ss started together and
+took about 160 s each, and the run at ff started when they ended and took 157 s. Those two
+waves, 320 s after a 1610 s spec check, set the CI time. A wake-up testbench about half as long
+would fit both waves within the budget.
