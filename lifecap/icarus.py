@@ -152,3 +152,13 @@ def run_bench(compiled, plusargs=(), cwd=None):
     """Runs a compiled testbench and returns its parsed output; its stderr counts as output too."""
     result = _run(["vvp", "-n", compiled, *plusargs], cwd, Path(compiled).with_suffix(".log"))
     return parse_log(result.stdout + result.stderr)
+
+
+def run_folder(out):
+    """The run folder from --out, or signoff's SIGNOFF_DIR, created; None when neither is given."""
+    out = out or os.environ.get("SIGNOFF_DIR")
+    if not out:
+        return None
+    run_dir = Path(out).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return run_dir

@@ -16,16 +16,6 @@ class ModelError(RuntimeError):
     pass
 
 
-def add_feedback_print(run_dir, feedback):
-    """The scan deck also prints the feedback unit's capacitance, which the model needs."""
-    deck = run_dir / "scan.sp"
-    text = deck.read_text()
-    anchor = "rusage all\n"
-    if text.count(anchor) != 1:
-        raise ModelError("the scan deck has no single 'rusage all' line to print the feedback unit before")
-    deck.write_text(text.replace(anchor, f"print {capacitance.probe(feedback)}\n" + anchor))
-
-
 def feedback_capacitance(text, feedback):
     probe = capacitance.probe(feedback).lower()
     values = [line.split("=", 1)[1] for line in text.splitlines() if line.strip().lower().startswith(probe)]
@@ -40,9 +30,9 @@ def feedback_capacitance(text, feedback):
 def transistor_scan(run, netlist_text):
     run_dir = run["dir"]
     tolerance = os.environ.get("LIFECAP_SCAN_TOLERANCE", "chosen")
-    units = scan.write_deck(run_dir, run["corner"], run["header"], netlist_text, tolerance, "digital")
     feedback = deviations.find_feedback(netlist_text)
-    add_feedback_print(run_dir, feedback)
+    units = scan.write_deck(run_dir, run["corner"], run["header"], netlist_text, tolerance, "digital",
+                            extra_capacitors=[feedback])
     output, cpu, _ = scan.run_ngspice(run_dir, "scan.sp")
     truth = capacitance.parse_capacitances(output, [unit.instance for unit in units])
     halves = scan.sample_record(run_dir / "scan_waves.txt", run["vdd"])

@@ -101,10 +101,11 @@ def trtol_variable(tolerance):
     return f"set xtrtol={int(trtol)}\n"
 
 
-def deck_text(corner, header, netlist, sequencer, top, units, tolerance, clock):
+def deck_text(corner, header, netlist, sequencer, top, units, tolerance, clock, extra_capacitors=()):
     options = simulator_options(tolerance)
     clock_source, clock_node, sequencer_cell = clock_lines(clock)
-    unit_prints = "\n".join(f"print {capacitance.probe(unit.instance)}" for unit in units)
+    printed = [unit.instance for unit in units] + list(extra_capacitors)
+    unit_prints = "\n".join(f"print {capacitance.probe(instance)}" for instance in printed)
     return f"""lifecap field scan at {corner}
 .include {header}
 .options {options}
@@ -155,8 +156,11 @@ rusage all
 """
 
 
-def write_deck(run_dir, corner, header, netlist, tolerance, clock):
-    """Units set to the scrambled deviations, kit cells added, sequencer linked, deck written."""
+def write_deck(run_dir, corner, header, netlist, tolerance, clock, extra_capacitors=()):
+    """Units set to the scrambled deviations, kit cells added, sequencer linked, deck written.
+
+    The deck prints the read-back capacitance of every unit and of each instance in extra_capacitors.
+    """
     units = deviations.find_units(netlist)
     edited = deviations.edit_units(netlist, deviations.SCRAMBLED_DEVIATIONS_PCT)
     top = ROOT / "cells" / "lifecap_top.spice"
@@ -164,7 +168,8 @@ def write_deck(run_dir, corner, header, netlist, tolerance, clock):
     (run_dir / "scan_cells.spice").write_text(edited + "\n" + kit)
     write_clock(run_dir, STOP_TIME)
     sequencer = bench.sequencer_view(run_dir)
-    deck = deck_text(corner, header, run_dir / "scan_cells.spice", sequencer, top, units, tolerance, clock)
+    deck = deck_text(corner, header, run_dir / "scan_cells.spice", sequencer, top, units, tolerance, clock,
+                     extra_capacitors)
     (run_dir / "scan.sp").write_text(deck)
     return units
 

@@ -61,12 +61,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     root = Path.cwd()
-    out = args.out or os.environ.get("SIGNOFF_DIR")
-    if not out:
+    run_dir = icarus.run_folder(args.out)
+    if run_dir is None:
         print("error: no run folder: give --out or run under signoff", file=sys.stderr)
         return 2
-    run_dir = Path(out).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
 
     try:
         netlist, cell_count = synthesise(root, run_dir)

@@ -14,7 +14,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lifecap import bench, capacitance, deviations, record, scan
+from lifecap import bench, capacitance, deviations, icarus, record, scan
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -125,8 +125,6 @@ cpin pin 0 20p
 
 * idle units
 """ + "\n".join(f"vsel{unit} sel{unit} 0 0" for unit in range(16) if unit != UNIT)
-
-
 
 
 def transient_deck(run, cells, units, feedback, options):
@@ -347,10 +345,10 @@ def model_testbench(run_dir):
     compiled = run_dir / "lifecap_readout_tb.vvp"
     sources = [ROOT / "rtl" / "lifecap_sequencer.sv", ROOT / "model" / "lifecap_readout.sv",
                ROOT / "model" / "lifecap_readout_tb.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(source) for source in sources],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StageError("iverilog failed: " + (result.stdout + result.stderr).strip())
+    try:
+        icarus.compile_bench(sources, "lifecap_readout_tb", compiled)
+    except icarus.SimulationError as error:
+        raise StageError(f"readout model testbench: {error}") from None
     return compiled
 
 
