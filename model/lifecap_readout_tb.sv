@@ -13,38 +13,9 @@ module lifecap_readout_tb;
   logic        valid, frame, busy;
   real         vref1, vcm, vout;
 
-  lifecap_sequencer sequencer (
-      .clk(clk),
-      .rst_n(rst_n),
-      .wake(wake),
-      .tm(tm),
-      .strobe(strobe),
-      .pd(pd),
-      .sel(sel),
-      .reset(reset),
-      .sample(sample),
-      .sample_wide(sample_wide),
-      .hold(hold),
-      .ref_vref1(ref_vref1),
-      .ref_vcm(ref_vcm),
-      .valid(valid),
-      .frame(frame),
-      .busy(busy)
-  );
+  lifecap_sequencer sequencer (.*);
 
-  lifecap_readout readout (
-      .pd(pd),
-      .sel(sel),
-      .reset(reset),
-      .sample(sample),
-      .sample_wide(sample_wide),
-      .hold(hold),
-      .ref_vref1(ref_vref1),
-      .ref_vcm(ref_vcm),
-      .vref1(vref1),
-      .vcm(vcm),
-      .vout(vout)
-  );
+  lifecap_readout readout (.*);
 
   // 16 MHz
   always #31.25 clk = ~clk;

@@ -17,24 +17,7 @@ module lifecap_sequencer_reset_tb;
   logic        reset, sample, sample_wide, hold, ref_vref1, ref_vcm;
   logic        valid, frame, busy;
 
-  lifecap_sequencer dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .wake(wake),
-      .tm(tm),
-      .strobe(strobe),
-      .pd(pd),
-      .sel(sel),
-      .reset(reset),
-      .sample(sample),
-      .sample_wide(sample_wide),
-      .hold(hold),
-      .ref_vref1(ref_vref1),
-      .ref_vcm(ref_vcm),
-      .valid(valid),
-      .frame(frame),
-      .busy(busy)
-  );
+  lifecap_sequencer dut (.*);
 
   bit running = 1'b0;
   always begin

@@ -19,38 +19,9 @@ module lifecap_sequencer_tb;
   logic        valid, frame, busy;
   real         vref1, vcm, vout;
 
-  lifecap_sequencer dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .wake(wake),
-      .tm(tm),
-      .strobe(strobe),
-      .pd(pd),
-      .sel(sel),
-      .reset(reset),
-      .sample(sample),
-      .sample_wide(sample_wide),
-      .hold(hold),
-      .ref_vref1(ref_vref1),
-      .ref_vcm(ref_vcm),
-      .valid(valid),
-      .frame(frame),
-      .busy(busy)
-  );
+  lifecap_sequencer dut (.*);
 
-  lifecap_readout readout (
-      .pd(pd),
-      .sel(sel),
-      .reset(reset),
-      .sample(sample),
-      .sample_wide(sample_wide),
-      .hold(hold),
-      .ref_vref1(ref_vref1),
-      .ref_vcm(ref_vcm),
-      .vref1(vref1),
-      .vcm(vcm),
-      .vout(vout)
-  );
+  lifecap_readout readout (.*);
 
   // 16 MHz
   always #(HALF_PERIOD) clk = ~clk;

@@ -25,12 +25,13 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 
 Every figure below is from one run, `.ci/run` on a clean clone of commit 56ef1a8, started with
 an empty HOME and a bare system PATH. Later commits change documents and signoff/pending, and
-one commit after the run moves shared code without changing a testbench's deck or figure: the
+two commits after the run move shared code without changing a testbench's deck or figure: the
 model testbench's scan deck prints the feedback unit through the scan's own deck writer (the deck
 written for tt is the run's, line for line), the readout model's testbench is compiled by the
-project's Icarus helper, and the two sequencer testbenches share its run-folder code. After it
-`make test` passed and the stage testbench at tt printed K = 1.2533 mV, as in the run; CI was not
-rerun on it.
+project's Icarus helper, the two sequencer testbenches share its run-folder code, and the
+three Icarus testbench tops connect the sequencer and the model by name (`.*`). After them
+`make test` passed, the planted logic fault still failed the sequencer testbench (12 failures),
+and the stage testbench at tt printed K = 1.2533 mV, as in the run; CI was not rerun on them.
 Its `signoff run` ended SIGNOFF PASS for both configurations, lifecapmonitor and lifecap_array,
 with every planted fault caught, and the run exited 0. It took 32 min 15 s on 8 cores (1935 s), over the 30 minute budget, which stands in `signoff/pending`. In every testbench that
 contains the array, the array is its extracted layout (capacitance only) and the OTA, buffer and
