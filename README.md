@@ -32,7 +32,7 @@ project's Icarus helper, the two sequencer testbenches share its run-folder code
 three Icarus testbench tops connect the sequencer and the model by name (`.*`). After them
 `make test` passed, the planted logic fault still failed the sequencer testbench (12 failures),
 and the stage testbench at tt printed K = 1.2533 mV, as in the run; CI was not rerun on them.
-Its `signoff run` ended SIGNOFF PASS for both configurations, lifecapmonitor and lifecap_array,
+In that run `signoff run` ended SIGNOFF PASS for both configurations, lifecapmonitor and lifecap_array,
 with every planted fault caught, and the run exited 0. It took 32 min 15 s on 8 cores (1935 s), over the 30 minute budget, which stands in `signoff/pending`. In every testbench that
 contains the array, the array is its extracted layout (capacitance only) and the OTA, buffer and
 bias block are schematics with junction areas and estimated wire loads; signoff names such a run
