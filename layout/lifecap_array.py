@@ -3,21 +3,13 @@ import sys
 
 import klayout.db as db
 
+from devices import Drawing, contact_column
+
 PITCH = 26.0
 COLUMNS = 5
 ROWS = 8
 FEEDBACK_SITE = (2, 4)
 INNER_DUMMY_SITE = (2, 3)
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-    "capm": (89, 44),
-}
-LABELS = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 
 # mim and channel, tile coordinates
 CAP_LOW = 0.5
@@ -58,75 +50,6 @@ FEEDBACK_LINE_END = -12.0
 SUM_BUS = (23.805, 25.405)
 OUT_LINE = (24.1, 25.1)
 SUM_BAR = (131.6, 133.2)
-
-
-def snap(value):
-    return round(value * 200) / 200
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.text_index = {name: layout.layer(number, 5) for name, number in LABELS.items()}
-        self.pin_index = {name: layout.layer(number, 16) for name, number in LABELS.items()}
-        self.dx = 0.0
-        self.dy = 0.0
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        shape = db.DBox(snap(x0 + self.dx), snap(y0 + self.dy), snap(x1 + self.dx), snap(y1 + self.dy))
-        self.cell.shapes(self.index[layer]).insert(shape)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y, port=False):
-        point = db.DTrans(snap(x + self.dx), snap(y + self.dy))
-        self.cell.shapes(self.text_index[layer]).insert(db.DText(text, point))
-        if port:
-            self.cell.shapes(self.pin_index[layer]).insert(db.DText(text, point))
-            self.box_pin(layer, x, y)
-
-    def box_pin(self, layer, x, y):
-        shape = db.DBox(snap(x + self.dx - 0.05), snap(y + self.dy - 0.05), snap(x + self.dx + 0.05), snap(y + self.dy + 0.05))
-        self.cell.shapes(self.pin_index[layer]).insert(shape)
-
-    def place(self, master, x, y):
-        trans = db.DCplxTrans(1.0, 0.0, False, snap(x + self.dx), snap(y + self.dy))
-        self.cell.insert(db.DCellInstArray(master.cell_index(), trans))
-
-    # contacts and vias
-    def mcon(self, x, y):
-        self.square("mcon", x, y, 0.17)
-        self.square("met1", x, y, 0.32)
-
-    def via1(self, x, y, landing=True):
-        self.square("via1", x, y, 0.15)
-        if landing:
-            self.square("met1", x, y, 0.32)
-        self.square("met2", x, y, 0.32)
-
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.square("met2", x, y, 0.37)
-        self.square("met3", x, y, 0.37)
-
-    def vline(self, layer, x, y0, y1, width=0.14):
-        y0, y1 = sorted((y0, y1))
-        self.box(layer, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
-
-    def hline(self, layer, y, x0, x1, width=0.14):
-        x0, x1 = sorted((x0, x1))
-        self.box(layer, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
-
-
-def contact_column(pitch, count, low, high, size=0.17):
-    span = pitch * (count - 1) + size
-    start = low + (high - low - span) / 2 + size / 2
-    return [start + pitch * index for index in range(count)]
 
 
 def mos(draw, cx, width, length, kind):
