@@ -241,9 +241,9 @@ def tap_ring(draw, kind, x0, y0, x1, y1, width=0.34):
     # cuts along each side, the corners left to the horizontal sides
     half = width / 2
     for level in (y0 + half, y1 - half):
-        for cut in fit(0.34, x0 + 0.06, x1 - 0.06):
+        for cut in fit(0.34, x0 + 0.12, x1 - 0.12):
             draw.square("licon", cut, level, 0.17)
-        for cut in fit(0.36, x0 + 0.06, x1 - 0.06):
+        for cut in fit(0.36, x0 + 0.12, x1 - 0.12):
             draw.square("mcon", cut, level, 0.17)
     for column in (x0 + half, x1 - half):
         for cut in fit(0.34, y0 + width + 0.17, y1 - width - 0.17):
