@@ -48,14 +48,17 @@ FLOW_WORK ?= build/flow
 flow:
 	$(PYTHON) -m lifecap.flow $(FLOW_WORK)
 
-layout: build/gds/lifecap_array.gds
+layout: build/gds/lifecap_array.gds build/gds/lifecap_bias.gds
 
 # the klayout module comes with the machine's PYTHON_EXE, or from pip on first use
 layout-tools:
 	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout
 
-build/gds/lifecap_array.gds: layout/lifecap_array.py | layout-tools
+build/gds/lifecap_array.gds: layout/lifecap_array.py layout/devices.py | layout-tools
 	$(LAYOUT_PYTHON) layout/lifecap_array.py $@
+
+build/gds/lifecap_bias.gds: layout/lifecap_bias.py layout/devices.py | layout-tools
+	$(LAYOUT_PYTHON) layout/lifecap_bias.py $@
 
 # datasheet picture of the drawn array, a generated file committed under doc/plots
 layout-plot: build/gds/lifecap_array.gds

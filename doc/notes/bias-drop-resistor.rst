@@ -20,40 +20,41 @@ own gate-source voltage takes back most of the drop.
      - ibias pin
      - Worst current error
    * - tt
-     - 233.7 mV
-     - 186.4 mV
-     - 47 mV
-     - 337 mV
+     - 241.1 mV
+     - 192.0 mV
+     - 49 mV
+     - 345 mV
      - 706 mV
      - 895 mV
-     - 956 mV
-     - 0.034 %
+     - 965 mV
+     - 0.030 %
    * - ss
-     - 234.1 mV
-     - 148.7 mV
-     - 85 mV
-     - 316 mV
+     - 242.5 mV
+     - 155.7 mV
+     - 87 mV
+     - 325 mV
      - 413 mV
      - 586 mV
-     - 1009 mV
-     - 0.075 %
+     - 1019 mV
+     - 0.076 %
    * - ff
-     - 228.5 mV
-     - 218.5 mV
-     - 10 mV
-     - 349 mV
+     - 234.7 mV
+     - 222.3 mV
+     - 12 mV
+     - 355 mV
      - 987 mV
      - 1199 mV
-     - 905 mV
-     - 0.19 %
+     - 913 mV
+     - 0.18 %
 
-The output floor is the drain of the bottom copy plus the cascode's vdsat. The three bottom drains
-agree within 6 mV, so the copies still match to 0.2 %.
+The figures are from the schematic with the four-finger bottom mirrors of the drawn block. The
+output floor is the drain of the bottom copy plus the cascode's vdsat. The three bottom drains
+agree within 4 mV, so the copies still match to 0.2 %.
 
-Lengthening the resistor to 40 um (about 40 kOhm) gave margins of 212, 262 and 160 mV at tt, ss
-and ff, still short of 0.2 V at ff. It also raised the output floor to 485 mV at ss, above the
+Lengthening the resistor to 40 um (about 40 kOhm) gave margins of 214, 264 and 162 mV at tt, ss
+and ff, still short of 0.2 V at ff. It also raised the output floor to 493 mV at ss, above the
 413 mV at which the OTA's input diode holds iota at 1.62 V and -40 C. The OTA's cascode then left
-saturation, its copy fell to 9.975 uA (0.25 %), and the ibias pin came within 0.40 V of vdda.
+saturation, its copy fell to 9.972 uA (0.28 %), and the ibias pin came within 0.39 V of vdda.
 Meeting 0.2 V at ff would take still more drop, so the resistor keeps its size and its comment
-now gives the margin that the circuit has. The current row, and not the comment, is what the
-design relies on.
+now gives the margin that the circuit has. The bias_currents row, and not the comment, is what
+the design relies on.
