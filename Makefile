@@ -162,6 +162,7 @@ repeatability-plot:
 signoff: all
 	signoff run $(CONFIG)
 	signoff run signoff/lifecap_array.toml
+	signoff run signoff/lifecap_bias.toml
 
 clean:
 	rm -rf build

@@ -123,7 +123,7 @@ took 331 to 337 s, so the 5 minute target is not met and stands in `signoff/pend
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
 | `make averaging` | the readout model's repeatability from one CDS pair and from the mean of 64 at each corner, written to doc/averaging.rst |
 | `make statistics` | the readout model on 300 fixed-seed arrays with the kit's MIM mismatch, and repeated scans of one array, written to doc/statistics.rst; `make repeatability-plot` draws doc/plots/repeatability.png |
-| `make signoff` | `signoff run` of both configurations |
+| `make signoff` | `signoff run` of every configuration |
 
 `make scan`, `make test` and `make` install what they need on a fresh machine (pytest with pip,
 and the klayout module if the machine's `PYTHON_EXE` has none). A system python that refuses pip
@@ -151,7 +151,7 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | benches/ | ngspice testbenches of the sign-off rows, the sequencer's d_cosim wrapper, the crossing corners and the generator of the records of runs too long for CI |
 | lifecap/ | measurement code: unit editing, record reading, ΔCn/<C>; the command testbenches (scan, stage, model, droop, array charge, sequencer, sequencer reset, flow), the gate-level netlist's SPICE writer, the records of the model, the tolerance run and the plot and table generators |
 | tests/ | Python tests with their inputs in tests/cases, the sequencer's Icarus testbench and reset test, the planted faults in tests/faults |
-| signoff/ | the two sign-off configurations (lifecapmonitor of kind models, lifecap_array of kind analog), the copied limits and the pending list |
+| signoff/ | the sign-off configurations (lifecapmonitor of kind models, lifecap_array and lifecap_bias of kind analog), the copied limits and the pending list |
 | doc/ | datasheet and its characteristics table, readout model, sequencer testbenches, design review table, design notes, crossings, mismatch, averaging and statistics records, plots |
 
 The reference for the measurement is "A Precision Mismatch Measurement Technique for Integrated
