@@ -42,6 +42,7 @@ xota vdda 0 vcm sum ota_out ota_bias pd_drive pd_b_drive lifecap_ota
 xbuffer vdda 0 ota_out pin_out buffer_bias pd_drive pd_b_drive lifecap_buffer
 xarray vccd 0 vcm vref1 sum ota_out sel0_drive 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + reset_drive sample_drive wide_drive hold_drive vref1_drive vcm_drive lifecap_array
+csum_wire sum 0 10f
 cota_out_wire ota_out 0 30f
 cpin_wire pin_out 0 50f
 
@@ -82,7 +83,8 @@ set hi = $&hi
 * kT/C check on a resistor and one unit, total against the integral used below
 op
 let kelvin = 273.15 + v(temperature)
-let expected = 1e6 * sqrt(1.380649e-23 * kelvin / @c.xcheck.c1[capacitance])
+let unit_capacitance = @c.xcheck.c1[capacitance]
+let expected = 1e6 * sqrt(1.380649e-23 * kelvin / unit_capacitance)
 set ktc_expected_uv = $&expected
 noise v(check) vnoise_input dec 20 1 1e11
 let total = 1e6 * onoise_total
@@ -94,9 +96,11 @@ set ktc_integral_uv = $&total
 destroy all
 
 * sample configuration: charge on the selected unit at the top-plate opening, full bandwidth
+* The kit's switch models make 8 to 13 % less channel noise than kT/C at zero vds, so the
+* sampled terms of the total come from capacitance, and this run is printed beside them.
 noise v(xarray.top0, xarray.bottom0) vnoise_input dec 20 1 1e11
 let total = 1e6 * onoise_total
-set unit_uv = $&total
+set unit_switch_uv = $&total
 destroy all
 
 * island capacitance against the feedback unit, isolated summing node (tick 7)
@@ -114,7 +118,7 @@ reset
 * frozen summing-node charge at the feedback reset opening, full bandwidth
 noise v(island) vnoise_input dec 20 1 1e11
 let total = 1e6 * onoise_total
-set island_uv = $&total
+set island_switch_uv = $&total
 destroy all
 
 * hold configuration at both output levels, at the pin
@@ -150,14 +154,21 @@ let total = 1e6 * sqrt(integral[length(integral) - 1])
 set hold_high_uv = $&total
 destroy all
 
+* sampled terms from capacitance: kT/Cn across the unit, kT (Cfb + Cp) / Cfb^2 for the island,
+* with the feedback unit the size of the check unit
+let unit_uv = $ktc_expected_uv
+let island_uv = $ktc_expected_uv * sqrt(1 + $parasitic_ratio)
+
 * one CDS result: two independent halves
-let noise = sqrt(2 * ($unit_uv^2 + $island_uv^2) + $hold_low_uv^2 + $hold_high_uv^2)
+let noise = sqrt(2 * (unit_uv^2 + island_uv^2) + $hold_low_uv^2 + $hold_high_uv^2)
 echo "ktc_check_uv = $ktc_check_uv"
 echo "ktc_integral_uv = $ktc_integral_uv"
 echo "ktc_expected_uv = $ktc_expected_uv"
-echo "unit_sample_uv = $unit_uv"
+echo "unit_sample_uv = $&unit_uv"
+echo "unit_switch_uv = $unit_switch_uv"
 echo "island_parasitic_ratio = $parasitic_ratio"
-echo "island_reset_uv = $island_uv"
+echo "island_reset_uv = $&island_uv"
+echo "island_switch_uv = $island_switch_uv"
 echo "hold_low_uv = $hold_low_uv"
 echo "hold_low_ota_out_v = $hold_low_ota_out_v"
 echo "hold_high_uv = $hold_high_uv"
