@@ -37,6 +37,7 @@ xref_vref1_buf ref_vref1 vss vss vccd vccd vref1_drive sky130_fd_sc_hd__buf_4
 xref_vcm_buf ref_vcm vss vss vccd vccd vcm_drive sky130_fd_sc_hd__buf_4
 
 * estimated wiring
+csum_wire sum vss 10f
 cota_out_wire ota_out vss 30f
 cpin_wire pin_out vss 50f
 cpd_wire pd_drive vss 30f
