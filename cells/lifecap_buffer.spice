@@ -10,8 +10,8 @@ xmnrefs nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 xmnsink out nsink vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps=60.6 ; 7.5x, 150 ua class a sink
 
 * input stage
-xm1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; lvt, wide for weak inversion, long for gain
-xm2 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; matches xm1
+xm1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=161 ps=161 ; lvt, wide and short for gm, its noise reaches the pin directly
+xm2 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=161 ps=161 ; matches xm1
 xm3 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; lvt, low vsg leaves drain room for xm1 at 1.3 v input
 xm4 n1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; matches xm3
 

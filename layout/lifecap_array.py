@@ -50,6 +50,8 @@ FEEDBACK_LINE_END = -12.0
 SUM_BUS = (23.805, 25.405)
 OUT_LINE = (24.1, 25.1)
 SUM_BAR = (131.6, 133.2)
+# the bus starts this far into the left dummy column, well clear of the first unit's plates
+SUM_BUS_START = 20.0
 
 
 def mos(draw, cx, width, length, kind):
@@ -208,15 +210,16 @@ def top_patch(draw, x0, x1, y1):
             draw.square("via3", x, y, 0.2)
 
 
-def bus_lines(draw):
-    draw.box("met5", 0.0, SUM_BUS[0], PITCH, SUM_BUS[1])
+def bus_lines(draw, bus_start=0.0, bus=True):
+    if bus:
+        draw.box("met5", bus_start, SUM_BUS[0], PITCH, SUM_BUS[1])
     draw.box("met4", OUT_LINE[0], 0.0, OUT_LINE[1], PITCH)
 
 
-def dummy_tile(draw, sum_copy=False):
+def dummy_tile(draw, sum_copy=False, near=True, bus_start=0.0, bus=True):
     tile_rails(draw)
-    plates(draw)
-    bus_lines(draw)
+    plates(draw, sum_stack=near)
+    bus_lines(draw, bus_start, bus)
     # both plates to vss through the same drops as a unit's
     for x in (4.22, 9.08):
         stub(draw, x, TAP_ROW, TOP_NODE_Y, upper=False)
@@ -410,7 +413,12 @@ def build(path):
             elif site in unit_of:
                 unit_tile(draw, cells, unit_of[site], sel_tracks[column])
             else:
-                dummy_tile(draw, (column - 1, row) in unit_of or (column, row + 1) in unit_of)
+                # Dummies in the left column and the top row are further from every unit than the
+                # neighbours that a unit sees, so they carry neither sum drop nor bus, which keeps
+                # that wiring off the summing node.
+                far = column == 0 or row == ROWS - 1
+                dummy_tile(draw, (column - 1, row) in unit_of or (column, row + 1) in unit_of, near=not far,
+                           bus_start=SUM_BUS_START if column == 0 else 0.0, bus=row < ROWS - 1)
 
     draw.dx = draw.dy = 0.0
     height = ROWS * PITCH
@@ -458,9 +466,9 @@ def build(path):
         draw.label("met1", name, FEEDBACK_LINE_END + 0.2, FEEDBACK_SITE[1] * PITCH + TRACK_Y[name], port=True)
 
     # summing bar at the right edge, output bar along the bottom
-    for row in range(ROWS):
+    for row in range(ROWS - 1):
         draw.box("met5", width, row * PITCH + SUM_BUS[0], SUM_BAR[1], row * PITCH + SUM_BUS[1])
-    draw.box("met5", SUM_BAR[0], SUM_BUS[0], SUM_BAR[1], (ROWS - 1) * PITCH + SUM_BUS[1])
+    draw.box("met5", SUM_BAR[0], SUM_BUS[0], SUM_BAR[1], (ROWS - 2) * PITCH + SUM_BUS[1])
     for column in range(COLUMNS):
         x = column * PITCH
         draw.box("met4", x + OUT_LINE[0], -1.0, x + OUT_LINE[1], 0.0)
