@@ -37,9 +37,10 @@ def transistor_scan(run, netlist_text):
     truth = capacitance.parse_capacitances(output, [unit.instance for unit in units])
     halves = scan.sample_record(run_dir / "scan_waves.txt", run["vdd"])
     scan.write_record(run_dir / "scan_record.csv", halves)
-    vn = record.unit_vn(record.read_record(run_dir / "scan_record.csv"))[0]
-    return {"truth": truth, "feedback": feedback_capacitance(output, feedback), "vn": vn, "cpu_s": cpu,
-            "options": scan.simulator_options(tolerance)}
+    rows = record.read_record(run_dir / "scan_record.csv")
+    vn = record.unit_vn(rows)[0]
+    return {"truth": truth, "feedback": feedback_capacitance(output, feedback), "vn": vn, "rows": rows,
+            "cpu_s": cpu, "options": scan.simulator_options(tolerance)}
 
 
 def model_scan(run, blocks_path, truth, feedback):
@@ -51,17 +52,31 @@ def model_scan(run, blocks_path, truth, feedback):
     scans = record.unit_vn(rows)
     if len(scans) != 1:
         raise ModelError(f"the model wrote {len(scans)} scans, expected 1")
-    return scans[0]
+    return scans[0], rows
 
 
-def compare(transistors, model_vn):
+def worst_difference(model_values, transistor_values, what):
+    if len(model_values) != len(transistor_values) or not model_values:
+        raise ModelError(f"{len(model_values)} {what} of the model against {len(transistor_values)} of the transistors")
+    differences = [abs(m - t) for m, t in zip(model_values, transistor_values)]
+    index = max(range(len(differences)), key=differences.__getitem__)
+    return index, differences[index]
+
+
+def compare(transistors, model_vn, model_rows=None):
+    """Ratios, which every term common to the units cancels, and the Vn and held levels themselves."""
+    vn_unit, vn_error = worst_difference(model_vn, transistors["vn"], "Vn values")
     true = record.truth_deviation(transistors["truth"])
     measured = record.ratio_deviation(transistors["vn"])
     modelled = record.ratio_deviation(model_vn)
     unit, error = record.worst_unit(modelled, measured)
-    mean_vn = sum(transistors["vn"]) / len(transistors["vn"])
-    return {"true": true, "measured": measured, "modelled": modelled, "worst_unit": unit,
-            "model_error_pct": error, "residue_uv": error / 100 * mean_vn * 1e6}
+    result = {"true": true, "measured": measured, "modelled": modelled, "worst_unit": unit,
+              "model_error_pct": error, "vn_unit": vn_unit, "vn_error_uv": vn_error * 1e6}
+    if model_rows is not None:
+        half, half_error = worst_difference([row.vout_v for row in model_rows],
+                                            [row.vout_v for row in transistors["rows"]], "held halves")
+        result.update(half=half, half_error_uv=half_error * 1e6)
+    return result
 
 
 def main(argv=None):
@@ -72,8 +87,8 @@ def main(argv=None):
         netlist_text = Path(run["netlist"]).read_text()
         blocks = stage.measure(run)
         transistors = transistor_scan(run, netlist_text)
-        model_vn = model_scan(run, blocks["blocks_path"], transistors["truth"], transistors["feedback"])
-        result = compare(transistors, model_vn)
+        model_vn, model_rows = model_scan(run, blocks["blocks_path"], transistors["truth"], transistors["feedback"])
+        result = compare(transistors, model_vn, model_rows)
     except (ModelError, stage.StageError, bench.BenchError, scan.ScanError, record.RecordError,
             deviations.NetlistError, capacitance.CapacitanceError, OSError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
@@ -95,7 +110,11 @@ def main(argv=None):
     print(f"model_truth_error_pct = {model_truth_error:.6f}")
     print(f"worst unit {result['worst_unit']}")
     print(f"ngspice cpu time: stage {blocks['cpu_s']:.1f} s, scan {transistors['cpu_s']:.1f} s")
-    print(f"model_residue_uv = {result['residue_uv']:.2f}")
+    print(f"worst held half {result['half']} (unit {result['half'] // 2}, "
+          f"{'vref1' if result['half'] % 2 == 0 else 'vcm'} half)")
+    print(f"model_half_error_uv = {result['half_error_uv']:.2f}")
+    print(f"worst Vn unit {result['vn_unit']}")
+    print(f"model_vn_error_uv = {result['vn_error_uv']:.2f}")
     print(f"model_error_pct = {result['model_error_pct']:.6f}")
     return 0
 
