@@ -20,8 +20,9 @@ TICK = 62.5e-9
 HALVES = 32
 RESET_RELEASE = 50e-9
 WAKE_RISE = 150e-9
-# 2 sync + 8 wake + 32 halves of 16 ticks + 1 idle tick, and some margin
-STOP_TIME = WAKE_RISE + (2 + 8 + HALVES * 16 + 1 + 4) * TICK
+WAKE_TICKS = 4
+# 2 sync + the wake count + 32 halves of 16 ticks + 1 idle tick, and some margin
+STOP_TIME = WAKE_RISE + (2 + WAKE_TICKS + HALVES * 16 + 1 + 4) * TICK
 SAMPLE_LEAD = 2e-9
 
 # A 1 ns tester ramp starting on the tick crosses vdd/2 after 0.5 ns, and the input bridge adds

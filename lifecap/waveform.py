@@ -12,8 +12,8 @@ from lifecap import scan
 
 PHASE_LABELS = ["reset", "sample", "sample_wide", "hold", "ref_vref1", "ref_vcm", "sel0", "valid"]
 
-# wake synchronised in 2 ticks, 8 ticks of wake count, then the pair of unit 0
-PAIR_START = scan.WAKE_RISE + 10 * scan.TICK
+# wake synchronised in 2 ticks, the wake count, then the pair of unit 0
+PAIR_START = scan.WAKE_RISE + (2 + scan.WAKE_TICKS) * scan.TICK
 STOP_TIME = PAIR_START + 33 * scan.TICK
 
 

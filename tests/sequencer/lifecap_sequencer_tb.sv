@@ -4,6 +4,7 @@ module lifecap_sequencer_tb;
 
   localparam real HALF_PERIOD = 31.25;
   localparam int CYCLE_LIMIT = 20000;
+  localparam int WAKE_TICKS = 4;
 
   // the per-unit error row, 0.02 % of the 0.3 V step
   localparam real HELD_TOLERANCE_V = 60e-6;
@@ -169,7 +170,7 @@ module lifecap_sequencer_tb;
   endtask
 
   task automatic expect_wake_count();
-    for (int tick = 0; tick < 8; tick++) begin
+    for (int tick = 0; tick < WAKE_TICKS; tick++) begin
       expect_rest(1'b0);
       step();
     end
@@ -407,10 +408,10 @@ module lifecap_sequencer_tb;
     begin_case();
     tm = 1'b1;
     wait_power_up();
-    for (int tick = 0; tick < 8; tick++) begin
+    for (int tick = 0; tick < WAKE_TICKS; tick++) begin
       expect_rest(1'b0);
-      if (tick == 1 || tick == 6) strobe = 1'b1;
-      if (tick == 2 || tick == 7) strobe = 1'b0;
+      if (tick == 0 || tick == WAKE_TICKS - 2) strobe = 1'b1;
+      if (tick == 1 || tick == WAKE_TICKS - 1) strobe = 1'b0;
       step();
     end
     for (int i = 0; i < 40; i++) begin
