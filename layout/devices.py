@@ -327,3 +327,19 @@ def mim(draw, x, y, width, length, reach=1.0):
     top = (x + 0.175, level - 0.165, x + width - 0.175, y + length + reach)
     draw.box("met4", *top)
     return Mim(plate, top)
+
+
+def tap_strip(draw, kind, x0, y0, x1, y1):
+    """Straight tap over the box given, contacted along its length on li and met1; kind "p" or
+    "n" as in tap_ring, with no nwell drawn."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    draw.box("tap", x0, y0, x1, y1)
+    draw.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    draw.box("li", x0, y0, x1, y1)
+    draw.box("met1", x0, y0, x1, y1)
+    vertical = y1 - y0 > x1 - x0
+    low, high = (y0, y1) if vertical else (x0, x1)
+    middle = (x0 + x1) / 2 if vertical else (y0 + y1) / 2
+    for layer, pitch in (("licon", 0.34), ("mcon", 0.36)):
+        for cut in fit(pitch, low + 0.12, high - 0.12):
+            draw.square(layer, middle if vertical else cut, cut if vertical else middle, 0.17)
