@@ -48,7 +48,7 @@ FLOW_WORK ?= build/flow
 flow:
 	$(PYTHON) -m lifecap.flow $(FLOW_WORK)
 
-layout: build/gds/lifecap_array.gds build/gds/lifecap_bias.gds
+layout: build/gds/lifecap_array.gds build/gds/lifecap_bias.gds build/gds/lifecap_buffer.gds
 
 # the klayout module comes with the machine's PYTHON_EXE, or from pip on first use
 layout-tools:
@@ -59,6 +59,9 @@ build/gds/lifecap_array.gds: layout/lifecap_array.py layout/devices.py | layout-
 
 build/gds/lifecap_bias.gds: layout/lifecap_bias.py layout/devices.py | layout-tools
 	$(LAYOUT_PYTHON) layout/lifecap_bias.py $@
+
+build/gds/lifecap_buffer.gds: layout/lifecap_buffer.py layout/devices.py | layout-tools
+	$(LAYOUT_PYTHON) layout/lifecap_buffer.py $@
 
 # datasheet picture of the drawn array, a generated file committed under doc/plots
 layout-plot: build/gds/lifecap_array.gds
