@@ -166,6 +166,7 @@ signoff: all
 	signoff run $(CONFIG)
 	signoff run signoff/lifecap_array.toml
 	signoff run signoff/lifecap_bias.toml
+	signoff run signoff/lifecap_buffer.toml
 
 clean:
 	rm -rf build
