@@ -48,7 +48,7 @@ FLOW_WORK ?= build/flow
 flow:
 	$(PYTHON) -m lifecap.flow $(FLOW_WORK)
 
-layout: build/gds/lifecap_array.gds build/gds/lifecap_bias.gds
+layout: build/gds/lifecap_array.gds build/gds/lifecap_bias.gds build/gds/lifecap_ota.gds
 
 # the klayout module comes with the machine's PYTHON_EXE, or from pip on first use
 layout-tools:
@@ -59,6 +59,9 @@ build/gds/lifecap_array.gds: layout/lifecap_array.py layout/devices.py | layout-
 
 build/gds/lifecap_bias.gds: layout/lifecap_bias.py layout/devices.py | layout-tools
 	$(LAYOUT_PYTHON) layout/lifecap_bias.py $@
+
+build/gds/lifecap_ota.gds: layout/lifecap_ota.py layout/devices.py | layout-tools
+	$(LAYOUT_PYTHON) layout/lifecap_ota.py $@
 
 # datasheet picture of the drawn array, a generated file committed under doc/plots
 layout-plot: build/gds/lifecap_array.gds
@@ -163,6 +166,7 @@ signoff: all
 	signoff run $(CONFIG)
 	signoff run signoff/lifecap_array.toml
 	signoff run signoff/lifecap_bias.toml
+	signoff run signoff/lifecap_ota.toml
 
 clean:
 	rm -rf build
