@@ -144,14 +144,14 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: lifecap_array, lifecap_ota, lifecap_buffer, lifecap_bias, and lifecap_top, which joins them with the sequencer's output drivers |
-| layout/ | the array's klayout.db layout script and the script that draws its picture |
+| layout/ | one klayout.db script a drawn block (lifecap_array, lifecap_bias, lifecap_ota), the layout module they share and the script that draws the array's picture |
 | rtl/ | lifecap_sequencer.sv and its yosys synthesis script |
 | model/ | the real-number readout model (lifecap_readout.sv) and its field-scan testbench |
 | flow/ | the sequencer's OpenROAD configuration, constraints and run script |
 | benches/ | ngspice testbenches of the sign-off rows, the sequencer's d_cosim wrapper, the crossing corners and the generator of the records of runs too long for CI |
 | lifecap/ | measurement code: unit editing, record reading, ΔCn/<C>; the command testbenches (scan, stage, model, droop, array charge, sequencer, sequencer reset, flow), the gate-level netlist's SPICE writer, the records of the model, the tolerance run and the plot and table generators |
 | tests/ | Python tests with their inputs in tests/cases, the sequencer's Icarus testbench and reset test, the planted faults in tests/faults |
-| signoff/ | the sign-off configurations (lifecapmonitor of kind models, lifecap_array and lifecap_bias of kind analog), the copied limits and the pending list |
+| signoff/ | the sign-off configurations (lifecapmonitor of kind models, lifecap_array, lifecap_bias and lifecap_ota of kind analog), the copied limits and the pending list |
 | doc/ | datasheet and its characteristics table, readout model, sequencer testbenches, design review table, design notes, crossings, mismatch, averaging and statistics records, plots |
 
 The reference for the measurement is "A Precision Mismatch Measurement Technique for Integrated
