@@ -124,7 +124,8 @@ def build(path):
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
-    print(f"wrote {path}: {MIM_X + MIM_SIZE + 0.14:.2f} x {MIM_Y + MIM_SIZE + 1.0:.2f} um")
+    box = top.dbbox()
+    print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um")
 
 
 def pmos(draw, taps):
