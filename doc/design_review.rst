@@ -80,8 +80,8 @@ Open items also stand in ``signoff/pending``.
        the settling residue.
      - model_agreement row at tt, ss and ff, whose model testbench also prints the model's
        residue against the transistors in uV. The stage testbench's project row
-       stage_additive_term holds K within 2 mV, and the planted fault top_plate_full_met4
-       fails it.
+       stage_additive_term holds K within 2 mV, and the planted fault bottom_strap_under_sum
+       (a metal 4 strap on every bottom tab under the summing bus) fails it at tt, ss and ff.
    * - 9
      - valid rose 187.5 ns after the charge transfer began, before the output had settled.
      - minor

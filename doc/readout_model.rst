@@ -217,13 +217,59 @@ at tt, 1.12443 pF at ss and 0.88240 pF at ff.
 Planted fault
 -------------
 
-The model's circuit fault, top_plate_full_met4, straps every tile's top plate with metal 4 over
-the whole capm. Magic extracts that as wiring in parallel with each unit, and K rose from
-1.253 mV to 12.254 mV at tt, so the stage_additive_term row fails. The run was
-``signoff sim signoff/lifecapmonitor.toml stage --corner tt --samples 0`` on a copy of the tree of
-commit 6f39b18 with tests/faults/top_plate_full_met4.patch applied by ``patch -p1`` and
-``make layout``. A hold gate drawn too wide was tried first on a copy of the same
-tree: the tile leaves room for the hold nfet at 1.0 um (from 0.42 um) but not for a wider pfet,
+The model's circuit fault, bottom_strap_under_sum, is a slip in the array's layout script. Every
+bottom-plate tab gets a via3 up to a metal 4 strap that fills the tile's top channel under the
+summing bus, from the output line's side round the top tab to the sum drop. The strap lies under
+the bus's metal 5 and beside the top tab and the sum drop on metal 4, with no capm in between, so
+the coupling it adds is there in silicon as well as in the extraction. Its charge moves only in
+the Vref1 half, so K grows by 0.3 V times the added coupling over Cfb.
+
+The couplings below are sums of the capacitors between the two nets in
+``signoff extract signoff/lifecap_array.toml lifecap_array``. Unit 11 has 0.12 fF more to the
+summing net than the others with the fault, because the feedback tile under it has no strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling of each unit
+     - Without the fault
+     - With the fault
+   * - bottom<n> to sum
+     - 2.495 to 2.497 fF
+     - 5.824 to 5.827 fF (unit 11 5.950 fF)
+   * - bottom<n> to top<n>
+     - 1.628 fF
+     - 2.395 fF
+
+.. list-table::
+   :header-rows: 1
+
+   * - K (stage_additive_term, at most 2 mV)
+     - tt
+     - ss
+     - ff
+   * - without the fault
+     - 1.2567 mV
+     - 1.1216 mV
+     - 1.4571 mV
+   * - with the fault
+     - 2.4663 mV
+     - 2.2044 mV
+     - 2.8242 mV
+
+Each rise lies within 1 % of 0.3 V times the 4.10 fF added to unit 0 over Cfb (the unit's
+read-back value and the feedback wiring). The runs were
+``signoff sim signoff/lifecapmonitor.toml stage --corner CORNER --samples 0 -j 1`` on the tree of
+commit 1b1062e and on a copy of it with tests/faults/bottom_strap_under_sum.patch applied by
+``patch -p1`` and ``make layout``, and each took 33 to 48 s of CPU (user and sys). In that copy
+``signoff run signoff/lifecap_array.toml --only drc,lvs -j 2`` passed DRC (the kit's KLayout deck
+and Magic) and matched LVS. The dummies' straps are on vss, and with them Cp rose from 292.2 to
+372.2 fF at tt.
+
+An earlier fault drew metal 4 over every top plate. Magic extracts metal 4 over the capm as
+coupling to the bottom plate, which the capm plate takes in silicon, so that fault tested the
+extractor and was replaced. A hold gate drawn too wide was tried before it, on the tree of commit
+6f39b18: the tile leaves room for the hold nfet at 1.0 um (from 0.42 um) but not for a wider pfet,
 and that copy (stage code of commit 34f9099) moved Cp from 375.7 to 383.2 fF and K from 1.2533 to
 1.2586 mV, because the hold gate's charge is the same in both halves.
 

@@ -74,7 +74,12 @@ The planted faults were caught: bias_pulldown_on_pin by the wakeup row at every 
 top_plate_full_met4 (a metal 4 strap over every top plate, drawn in the layout script) by
 stage_additive_term, sample_ends_with_reset by sequencer_bench, and top_strap_beside_out by
 array_charge_match. The model's fault is a slip in the layout script, because a hold gate drawn
-too wide, tried first, moved K by only 5 µV (doc/readout_model.rst).
+too wide, tried first, moved K by only 5 µV (doc/readout_model.rst). Since that run the model's
+fault is bottom_strap_under_sum (a metal 4 strap on every bottom tab under the summing bus),
+because the old one was caught through metal 4 over the capm, which Magic extracts as coupling to
+the bottom plate while the capm plate takes that field in silicon. With the new fault the stage
+testbench read K = 2.47, 2.20 and 2.82 mV at tt, ss and ff, against 1.26, 1.12 and 1.46 mV
+without it (Readout model, section Planted fault). CI was not rerun on it.
 
 The sequencer's share of the active current comes from the kit's cell netlists, which carry no
 junction areas or cell wiring; the same cells extracted from the kit's layout drew 22.7 µA
