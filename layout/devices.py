@@ -252,22 +252,6 @@ def tap_ring(draw, kind, x0, y0, x1, y1, width=0.34):
             draw.square("mcon", column, cut, 0.17)
 
 
-
-def tap_line(draw, kind, x0, x1, y, width=0.44):
-    """Straight tap from x0 to x1 centred on y, on li and met1; kind "p" in the substrate or "n"
-    in an nwell that covers it."""
-    implant = "psdm" if kind == "p" else "nsdm"
-    draw.box("tap", x0, y - width / 2, x1, y + width / 2)
-    draw.box(implant, x0 - 0.125, y - width / 2 - 0.125, x1 + 0.125, y + width / 2 + 0.125)
-    if kind == "n":
-        draw.box("nwell", x0 - 0.18, y - width / 2 - 0.18, x1 + 0.18, y + width / 2 + 0.18)
-    draw.box("li", x0, y - 0.085, x1, y + 0.085)
-    draw.box("met1", x0, y - 0.145, x1, y + 0.145)
-    for cut in fit(0.34, x0 + 0.12, x1 - 0.12):
-        draw.square("licon", cut, y, 0.17)
-    for cut in fit(0.36, x0 + 0.12, x1 - 0.12):
-        draw.square("mcon", cut, y, 0.17)
-
 class Resistor:
     def __init__(self, ends, dummy_ends, box):
         self.ends = ends
@@ -346,11 +330,13 @@ def mim(draw, x, y, width, length, reach=1.0):
 
 
 def tap_strip(draw, kind, x0, y0, x1, y1):
-    """Straight tap over the box given, contacted along its length on li and met1; kind "p" or
-    "n" as in tap_ring, with no nwell drawn."""
+    """Straight tap over the box given, contacted along its length on li and met1; kind "p" in the
+    substrate or "n" in an nwell that covers it."""
     implant = "psdm" if kind == "p" else "nsdm"
     draw.box("tap", x0, y0, x1, y1)
     draw.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "n":
+        draw.box("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
     draw.box("li", x0, y0, x1, y1)
     draw.box("met1", x0, y0, x1, y1)
     vertical = y1 - y0 > x1 - x0

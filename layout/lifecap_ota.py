@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from devices import Drawing, mim, mos_row, tap_line, tap_ring
+from devices import Drawing, mim, mos_row, tap_ring, tap_strip
 
 # Matching: the input pair xm1/xm2 is a common-centroid quad of two lvt rows, ABBA over BAAB,
 # with end dummies tied to their drain strips, in a guard ring of its own. The inn bars of both
@@ -139,7 +139,8 @@ def pmos(draw, taps):
     lower = mos_row(draw, "pfet_01v8", ROW_X, LOWER_Y, 4.0, 1.0, FOLD_CROSSED, bottom="AB")
     rail_low, rail_high = lower.metal_high + 0.15, upper.metal_low - 0.15
     draw.box("met1", SPINE_X + 0.6, rail_low, ring_right, rail_high)
-    tap_line(draw, "n", upper.bar("A")[1], lower.bar("A")[2], (lower.high + upper.low) / 2)
+    tap_middle = (lower.high + upper.low) / 2
+    tap_strip(draw, "n", upper.bar("A")[1], tap_middle - 0.22, lower.bar("A")[2], tap_middle + 0.22)
     for row, order in ((upper, FOLD_ORDER), (lower, FOLD_CROSSED)):
         edge = row.metal_low if row is upper else row.metal_high
         for index in range(1, len(row.strips), 2):
