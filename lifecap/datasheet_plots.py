@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
 UNIT_ERROR_LIMIT_PCT = 0.02
-WAKE_TIME = 20.5e-6
+WAKE_TIME = 20.49e-6
 
 
 class PlotError(RuntimeError):

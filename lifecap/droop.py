@@ -5,9 +5,10 @@ The junctions are found by net, so the same bench runs on the schematic and on t
 
 import sys
 
-from lifecap import array_nets, bench
+from lifecap import array_nets, bench, scan
 
 ISLAND = ("sum", "top0")
+STOP_TIME = 24e-6
 
 
 def junction_lines(diffusions):
@@ -22,6 +23,7 @@ def junction_lines(diffusions):
 def deck_text(run, cells, sequencer, diffusions):
     top = bench.ROOT / "cells" / "lifecap_top.spice"
     junctions = "\n".join(junction_lines(diffusions))
+    clock_source, clock_node, sequencer_cell = scan.clock_lines("digital")
     return f"""lifecap held-output droop in test mode at {run['corner']}
 .include {run['header']}
 * gmin's shunt across every junction would stand in for the leakage this testbench measures
@@ -48,18 +50,16 @@ cvcm_pad vcm 0 5p
 rpin pin_out pin 1k
 cpin pin 0 20p
 
+{clock_source}
 * tester controls, 1 ns edges behind 50 ohm
-vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 30.25n 62.5n)
-rclk clk_source clk 50
-cclk clk 0 20f
 rrst rst_source rst_n 50
 rwake wake_source wake 50
 rtm tm_source tm 50
 rstrobe strobe_source strobe 50
 
-xsequencer clk rst_n wake tm strobe pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
+xsequencer {clock_node} rst_n wake tm strobe pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 + sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm valid frame busy
-+ lifecap_sequencer_cosim
++ {sequencer_cell}
 xtop vdda vccd 0 ibias_pin vref1 vcm pin_out pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
 + sel10 sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm lifecap_top
 vmid mid 0 {{vdd/2}}
@@ -74,7 +74,7 @@ vstrobe strobe_source 0 pwl(0 0 1.5u 0 1.501u {{vdd}} 1.65u {{vdd}} 1.651u 0)
 .control
 set num_threads=1
 save v(pin) v(valid) v(mid)
-tran 10n 24u
+tran 10n {STOP_TIME:.6e}
 meas tran held when v(valid)=v(mid) rise=1
 let at_start = held + 1u
 let at_end = held + 21u
@@ -103,6 +103,7 @@ def main():
         missing = bench.kit_cells(top_text, bench.defined_subcircuits(netlist_text))
         cells.write_text(missing or "* no cells missing\n")
         sequencer = bench.sequencer_view(run["dir"])
+        scan.write_clock(run["dir"], STOP_TIME)
         (run["dir"] / "droop.sp").write_text(deck_text(run, cells, sequencer, diffusions))
         output = bench.run_ngspice(run["dir"], "droop.sp")
     except (bench.BenchError, array_nets.NetlistError, OSError) as error:

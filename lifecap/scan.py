@@ -55,16 +55,16 @@ class ScanError(RuntimeError):
     pass
 
 
-def clock_edges(stop_time):
+def clock_edges(stop_time, start_time=0.0):
     edges = []
-    for tick in range(int(stop_time / TICK) + 2):
+    for tick in range(round(start_time / TICK), int(stop_time / TICK) + 2):
         edges += [tick * TICK + CLOCK_DELAY, tick * TICK + TICK / 2 + CLOCK_DELAY]
     return edges
 
 
-def write_clock(run_dir, stop_time):
+def write_clock(run_dir, stop_time, start_time=0.0):
     """The digital clock's edges, and a breakpoint source with a corner just before each edge."""
-    edges = clock_edges(stop_time)
+    edges = clock_edges(stop_time, start_time)
     states = ["0 0s"] + [f"{edge:.6e} {'1s' if index % 2 == 0 else '0s'}" for index, edge in enumerate(edges)]
     (run_dir / "scan_clock.txt").write_text("\n".join(states) + "\n")
     words = []
