@@ -11,7 +11,7 @@ RUN_COMMIT = { git rev-parse --short HEAD; git diff --quiet HEAD || echo 'with u
 TOLERANCE_CORNERS ?= tt,ss,ff
 SCAN_RUNS := build/signoff/lifecapmonitor.sim.scan/spec/scan
 
-.PHONY: all rtl model synth flow layout layout-tools layout-plot tools test test-python test-sequencer sequencer sequencer-reset scan tolerance plots datasheet signoff crossings mismatch averaging statistics repeatability-plot clean
+.PHONY: ci-cpu all rtl model synth flow layout layout-tools layout-plot tools test test-python test-sequencer sequencer sequencer-reset scan tolerance plots datasheet signoff crossings mismatch averaging statistics repeatability-plot clean
 
 all: rtl model synth layout
 
@@ -164,6 +164,12 @@ statistics: all
 repeatability-plot:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m lifecap.repeatability_plot
+
+# ngspice CPU of every run of the last whole sign-off of each configuration (.ci/run's or make
+# signoff's), per testbench and per fault, a generated file under doc/
+ci-cpu:
+	$(PYTHON) -m lifecap.ci_cpu $(foreach config,lifecapmonitor lifecap_array lifecap_ota lifecap_buffer lifecap_bias,build/signoff/$(config)) \
+	  --label "$(RUN_LABEL)" --out doc/ci_cpu.rst
 
 signoff: all
 	signoff run $(CONFIG)

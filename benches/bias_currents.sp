@@ -37,5 +37,6 @@ echo iota_ua = $&iota_ua
 echo ibuf_ua = $&ibuf_ua
 echo ibench_ua = $&ibench_ua
 echo ibias_v = $&ibias_v
+rusage time
 .endc
 .end

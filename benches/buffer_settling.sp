@@ -48,5 +48,6 @@ echo low_level_v = $&low_level
 echo high_level_v = $&high_level
 echo pin_high_v = $&pin_high
 echo pin_low_v = $&pin_low
+rusage time
 .endc
 .end

@@ -69,5 +69,6 @@ meas tran last_rise when error_rise=10u cross=last > /dev/null
 meas tran last_fall when error_fall=10u cross=last > /dev/null
 let settle = max(last_rise-100n, last_fall-1.1u)*1e9
 echo settle_ns = $&settle
+rusage time
 .endc
 .end

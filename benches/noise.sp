@@ -175,5 +175,6 @@ echo "hold_high_uv = $hold_high_uv"
 echo "hold_high_ota_out_v = $hold_high_ota_out_v"
 echo "high_level_error_mv = $high_level_error_mv"
 echo "noise_uv = $&noise"
+rusage time
 .endc
 .end

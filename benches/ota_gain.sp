@@ -57,5 +57,6 @@ echo "gain_low_db = $gain_low_db"
 echo "out_low_v = $out_low_v"
 echo "gain_high_db = $gain_high_db"
 echo "out_high_v = $out_high_v"
+rusage time
 .endc
 .end

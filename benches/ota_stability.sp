@@ -139,5 +139,6 @@ echo "reset_phase_margin_deg = $&pm_reset"
 echo "step_overshoot_pct = $&overshoot"
 echo "loop_bandwidth_mhz = $&bandwidth"
 echo "dc_gain_db = $&gain_worst"
+rusage time
 .endc
 .end

@@ -86,5 +86,6 @@ echo "active_halves = $&active_halves"
 echo "active_current_ma = $&active_current_ma"
 echo "active_vdda_current_ma = $&active_vdda_current_ma"
 echo "seq_current_ma = $&seq_current_ma"
+rusage time
 .endc
 .end

@@ -158,6 +158,7 @@ tran 20n {stop_time():.6e}
 set wr_singlescale
 wrdata {METER_FILE} v(meter) v(sum)
 {newline.join(measures)}
+rusage time
 .endc
 .end
 """
@@ -290,6 +291,7 @@ def main():
         capacitances = parse_capacitances(output)
         charges = half_charges(parse_meter((run["dir"] / METER_FILE).read_text()), windows())
         print(report(charges, capacitances, run["vref1"] - run["vcm"]))
+        print(bench.cpu_line(output))
     except (bench.BenchError, array_nets.NetlistError, ChargeError, OSError) as error:
         print(f"array_charge: {error}", file=sys.stderr)
         return 1

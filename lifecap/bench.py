@@ -88,3 +88,9 @@ def run_ngspice(run_dir, deck_name):
         found = failure.group(0).strip() if failure else f"exit {result.returncode}"
         raise BenchError(f"ngspice failed ({found}); see {run_dir / (Path(deck_name).stem + '.log')}")
     return output
+
+
+def cpu_line(output):
+    """The deck's own analysis time, which it prints by rusage, as the command benches report it."""
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", output, re.M)
+    return f"ngspice cpu time {float(found[-1]):.1f} s" if found else "ngspice cpu time not printed"

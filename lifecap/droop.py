@@ -88,6 +88,7 @@ echo "droop_uv = $&droop_uv"
 let sum_junction_pa = 1e12 * abs(junction_sum)
 echo "sum_junction_pa = $&sum_junction_pa"
 echo "island_junctions = {len(diffusions)}"
+rusage time
 .endc
 .end
 """
@@ -115,6 +116,7 @@ def main():
         print("droop: the run printed " + (", ".join(figures) or "no figure"), file=sys.stderr)
         return 1
     print("\n".join(figures))
+    print(bench.cpu_line(output))
     return 0
 
 

@@ -109,7 +109,8 @@ def main(argv=None):
     print(f"transistor_error_pct = {transistor_error:.6f}")
     print(f"model_truth_error_pct = {model_truth_error:.6f}")
     print(f"worst unit {result['worst_unit']}")
-    print(f"ngspice cpu time: stage {blocks['cpu_s']:.1f} s, scan {transistors['cpu_s']:.1f} s")
+    print(f"ngspice cpu time {blocks['cpu_s'] + transistors['cpu_s']:.1f} s "
+          f"(stage {blocks['cpu_s']:.1f} s, scan {transistors['cpu_s']:.1f} s)")
     print(f"worst held half {result['half']} (unit {result['half'] // 2}, "
           f"{'vref1' if result['half'] % 2 == 0 else 'vcm'} half)")
     print(f"model_half_error_uv = {result['half_error_uv']:.2f}")

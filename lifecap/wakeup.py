@@ -155,8 +155,7 @@ def main():
     lines = [line.strip() for line in output.splitlines()]
     figures = [line for line in lines if re.match(r"(\w+)\s*=", line) and line.split("=")[0].strip() in FIGURES]
     print("\n".join(figures + [line for line in lines if line.startswith(NO_FIGURE)]))
-    cpu = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.M)
-    print(f"ngspice cpu time: wakeup {float(cpu.group(1)):.1f} s" if cpu else "ngspice cpu time: not printed")
+    print(bench.cpu_line(output))
     return 0
 
 
