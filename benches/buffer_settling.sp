@@ -18,7 +18,7 @@ vstep step 0 dc {vcm} pwl(0 {vcm} 100n {vcm} 103n {vref1} 2.1u {vref1} 2.103u {v
 rsource step in 4.2k
 chold in 0 6p
 
-xdut vdda 0 in out ibias pd pd_b lifecap_buffer
+xdut vdda 0 in out out ibias pd pd_b lifecap_buffer
 
 * tester pin
 rpin out pin 1k

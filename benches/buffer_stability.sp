@@ -15,7 +15,7 @@ vstep step 0 dc {vcm} pwl(0 {vcm} 100n {vcm} 101n {vref1} 1.1u {vref1} 1.101u {v
 rsource step in 10k
 csource in 0 0.2p
 
-xdut vdda 0 in out ibias pd pd_b lifecap_buffer
+xdut vdda 0 in out out ibias pd pd_b lifecap_buffer
 
 * open-loop copy for the phase margin, same bias and load
 xbias_open vdda 0 bench_open pd pd_b iota_open ibias_open lifecap_bias
@@ -25,7 +25,7 @@ rota_open vdda iota_open 30k
 vopen_level open_source 0 dc {vcm}
 ropen_source open_source open_in 10k
 copen_source open_in 0 0.2p
-xopen vdda 0 open_in inn_open out_open ibias_open pd pd_b lifecap_buffer_amplifier
+xopen vdda 0 open_in inn_open out_open ibias_open pd pd_b lifecap_buffer
 lopen out_open inn_open 1e9
 copen inject inn_open 1
 vinject inject 0 dc 0 ac 1

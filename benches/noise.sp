@@ -39,7 +39,7 @@ xvcm_buf ref_vcm 0 0 vccd vccd vcm_drive sky130_fd_sc_hd__buf_4
 * the stage
 xbias vdda 0 ibias_pin pd_drive pd_b_drive ota_bias buffer_bias lifecap_bias
 xota vdda 0 vcm sum ota_out ota_bias pd_drive pd_b_drive lifecap_ota
-xbuffer vdda 0 ota_out pin_out buffer_bias pd_drive pd_b_drive lifecap_buffer
+xbuffer vdda 0 ota_out pin_out pin_out buffer_bias pd_drive pd_b_drive lifecap_buffer
 xarray vccd 0 vcm vref1 sum ota_out sel0_drive 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + reset_drive sample_drive wide_drive hold_drive vref1_drive vcm_drive lifecap_array
 csum_wire sum 0 10f

@@ -46,7 +46,7 @@ xota vdda 0 vcm sum ota_out ota_bias pd pd_b lifecap_ota
 xarray vccd 0 vcm vref1 sum out sel0 sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle
 + sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle sel_idle reset sample sample_wide hold
 + ref_vref1 ref_vcm lifecap_array
-xbuffer vdda 0 out pin_out buffer_bias pd pd_b lifecap_buffer
+xbuffer vdda 0 out pin_out pin_out buffer_bias pd pd_b lifecap_buffer
 csum_wire sum 0 10f
 cout_wire out 0 30f
 rpin pin_out pin 1k

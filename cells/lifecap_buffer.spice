@@ -1,4 +1,4 @@
-.subckt lifecap_buffer_amplifier vdda vss inp inn out ibias pd pd_b
+.subckt lifecap_buffer vdda vss inp inn out ibias pd pd_b
 
 * bias from the 10 uA sink on ibias
 xmpref ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt and long, drops under 1 v at ss cold
@@ -27,8 +27,5 @@ xpdtail ntail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpdsink nsink pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, only holds a gate
 xpd1 n1 pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, only holds a gate
 
-.ends lifecap_buffer_amplifier
-
-.subckt lifecap_buffer vdda vss in out ibias pd pd_b
-xamplifier vdda vss in out out ibias pd pd_b lifecap_buffer_amplifier
 .ends lifecap_buffer
+

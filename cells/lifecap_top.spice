@@ -4,7 +4,8 @@
 * analog blocks
 xbias vdda vss ibias pd_drive pd_b_drive ota_bias buffer_bias lifecap_bias
 xota vdda vss vcm sum ota_out ota_bias pd_drive pd_b_drive lifecap_ota
-xbuffer vdda vss ota_out pin_out buffer_bias pd_drive pd_b_drive lifecap_buffer
+* unity follower, its feedback wired here
+xbuffer vdda vss ota_out pin_out pin_out buffer_bias pd_drive pd_b_drive lifecap_buffer
 xarray vccd vss vcm vref1 sum ota_out sel0_drive sel1_drive sel2_drive sel3_drive sel4_drive
 + sel5_drive sel6_drive sel7_drive sel8_drive sel9_drive sel10_drive sel11_drive sel12_drive
 + sel13_drive sel14_drive sel15_drive reset_drive sample_drive wide_drive hold_drive vref1_drive

@@ -139,7 +139,7 @@ def build(path):
     riser(draw, nsink_x, sink.metal_high, NSINK_Y)
     contact(draw, nsink_x, NSINK_Y)
 
-    # input pair: xm1 (A) gate on in below, xm2 (B) gate on out above
+    # input pair: xm1 (A) gate on inp below, xm2 (B) gate on inn above
     pair = mos_row(draw, "nfet_01v8_lvt", *PAIR, 10.0, 0.5, PAIR_ORDER, bottom="A")
     tail_strips = [0, 1, 3, 5, 7, 9, 11, 13, 15, 17, 18]
     track(draw, pair, tail_strips, PAIR_TAIL_Y)
@@ -151,11 +151,11 @@ def build(path):
     in_x = pair.strips[9]
     contact(draw, in_x, in_level)
     draw.hline("met2", in_level, in_x, width, 0.3)
-    out_level = strap(draw, pair, "B")
-    out_x = pair.strips[4]
-    contact(draw, out_x, out_level)
-    draw.hline("met2", out_level, OUT_X, out_x, 0.3)
-    lift(draw, OUT_X, out_level)
+    # the follower's feedback is wired at the level above, so that a testbench can break the loop
+    inn_level = strap(draw, pair, "B")
+    inn_x = pair.strips[4]
+    contact(draw, inn_x, inn_level)
+    draw.hline("met2", inn_level, inn_x, width, 0.3)
 
     # tail mirror: xmnreft (R) in the middle of xmntail (T)
     tail = mos_row(draw, "nfet_01v8", *TAIL, 2.0, 1.0, TAIL_ORDER)
@@ -317,7 +317,7 @@ def build(path):
     draw.label("met2", "nsink", nsink_x, NSINK_Y)
 
     # pins on the right edge, rails on the rings
-    for name, level in (("out", SINK_OUT_Y), ("in", in_level), ("pd", pd_level), ("pd_b", pd_b_level),
+    for name, level in (("out", SINK_OUT_Y), ("inp", in_level), ("inn", inn_level), ("pd", pd_level), ("pd_b", pd_b_level),
                         ("ibias", ibias_level)):
         draw.label("met2", name, width - 0.5, level, port=True)
     draw.label("met1", "vss", width / 2, ring_bottom, port=True)
