@@ -233,7 +233,7 @@ Cases found while mending the first whole circuit
        trapezoidal rule, so identical tiles read 0.053 % apart at reltol 5e-5.
      - serious, for the testbench
      - An integrating meter holds the summing net and keeps the charge as a state, read from a
-       waveform written at full precision. The testbench integrates with gear at reltol 1e-5.
+       waveform written at full precision. The testbench integrates with gear at reltol 2e-5.
      - doc/notes/array-charge-meter.rst, whose tolerance table shows the scatter settle below
        1e-5.
    * - M2

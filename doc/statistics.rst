@@ -3,7 +3,9 @@ Mismatch and repeatability statistics
 
 Every figure on this page comes from the readout model, not from a transistor simulation.
 The model read 300 arrays, each drawn with a fixed named seed from the kit's MIM
-mismatch, sigma(dC/C) = 4.7e-3/sqrt(area in um2), 0.0212 % for the
+mismatch as the kit's combined ngspice model set gives it (sw_mm_cmim = 4.7e-3, which the
+project's simulations use; the kit's other model set draws about six times more),
+sigma(dC/C) = 4.7e-3/sqrt(area in um2), 0.0212 % for the
 22.21 um unit, on the sixteen units and the feedback unit. It used the
 stage testbench's block figures at tt and kT/C noise sized from the noise testbench at tt
 (191.2 uV per CDS result, testbench at 85 C). Each
