@@ -66,9 +66,10 @@ build/gds/lifecap_buffer.gds: layout/lifecap_buffer.py layout/devices.py | layou
 build/gds/lifecap_ota.gds: layout/lifecap_ota.py layout/devices.py | layout-tools
 	$(LAYOUT_PYTHON) layout/lifecap_ota.py $@
 
-# datasheet picture of the drawn array, a generated file committed under doc/plots
-layout-plot: build/gds/lifecap_array.gds
-	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/plots/lifecap_array_layout.png
+# datasheet pictures of the drawn blocks, generated files committed under doc/plots
+DRAWN := lifecap_array lifecap_ota lifecap_buffer lifecap_bias
+layout-plot: layout
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/plot_layout.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
 # pytest is not part of the machine image, so it is installed on first use
 tools:

@@ -74,12 +74,15 @@ Open items also stand in ``signoff/pending``.
        time and traces the CI time to the array configuration's chain of runs.
    * - 8
      - The model carries only what CDS cancels, so it predicts almost no error, while 35 uV of
-       settling, asymmetry and coupling miss the model agreement row.
+       settling, asymmetry and coupling would be missing from its Vn. The ratio row
+       model_agreement cannot show this, because every term common to the units cancels in
+       (Vn - <V>)/<V> (case N2).
      - serious
      - The model also carries the additive term K from block runs at both reference levels and
        the settling residue.
-     - model_agreement row at tt, ss and ff, whose model testbench also prints the model's
-       residue against the transistors in uV. The stage testbench's project row
+     - The project row model_vn_agreement holds the worst |Vn_model - Vn_transistors| over the
+       units within 30 uV at tt, ss and ff, and the model testbench prints the worst held half
+       beside it. The stage testbench's project row
        stage_additive_term holds K within 2 mV, and the planted fault bottom_strap_under_sum
        (a metal 4 strap on every bottom tab under the summing bus) fails it at tt, ss and ff.
    * - 9

@@ -132,7 +132,14 @@ writes the record that lifecap/record.py reads, frame and reference taken in tic
 after its end. The model testbench (``python3 -m lifecap.model``) makes its own stage runs, runs
 one field scan of the scrambled units on transistors, and runs the model on the same read-back
 capacitances with its noise off. model_error_pct is the worst |model - transistors| per-unit
-dCn/<C>, and model_residue_uv is that error at the transistors' mean Vn.
+dCn/<C>, which every term common to the units leaves unchanged, so it cannot tell a model that
+lacks its gain, parasitic or K term. model_vn_error_uv is the worst |Vn_model - Vn_transistors|
+over the units, which sees them, and the project row model_vn_agreement holds it within 30 uV
+(0.01 % of the 0.3 V step). model_half_error_uv, printed beside it, is the worst difference of the
+held output over the 32 halves, which also carries the offsets that CDS removes.
+tests/test_model_vn_row.py runs the model on the block figures and the transistor scan of a tt
+run of the model testbench: the full model is 1.79 uV off, a model without the island's hold
+charge 1256 uV and a model with an ideal amplifier 64.4 uV.
 
 Results
 -------
