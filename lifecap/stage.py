@@ -26,7 +26,10 @@ SAMPLE_LEAD = 2e-9
 WAKE_TICKS = 2
 UNIT = 0
 HALVES = ("vref1", "vcm")
-SETTLE_WINDOW = (100e-9, 200e-9)
+# The first of these windows after the transfer in which the pin's error keeps its sign and shrinks
+# gives the settling time constant. A loop that overshoots early (seen at ff on the drawn core) is
+# fitted on its tail.
+SETTLE_WINDOWS = ((100e-9, 200e-9), (200e-9, 300e-9), (300e-9, 400e-9))
 AC_FREQUENCY = 1e6
 LOOP_OPTIONS = "reltol=1e-7 vntol=1e-10 abstol=1e-15"
 PHASES = ("pd", "reset", "sample", "sample_wide", "hold", "ref_vref1", "ref_vcm")
@@ -308,15 +311,17 @@ def transient_figures(time_axis, waves, loop, unit_c, run):
 
         transfer = tick_start(half_tick(half, 9))
         final = at("pin", 15)
-        early, late = (value_at(time_axis, waves["pin"], transfer + offset) - final for offset in SETTLE_WINDOW)
-        tau = None
-        if early * late > 0 and abs(early) > abs(late):
-            tau = (SETTLE_WINDOW[1] - SETTLE_WINDOW[0]) / math.log(early / late)
+        tau, fitted = None, None
+        for window in SETTLE_WINDOWS:
+            early, late = (value_at(time_axis, waves["pin"], transfer + offset) - final for offset in window)
+            if early * late > 0 and abs(early) > abs(late):
+                tau, fitted = (window[1] - window[0]) / math.log(early / late), window
+                break
         halves[name] = {
             "level_v": level, "reset_level_v": out_before, "reset_injection_c": reset_injection,
             "top_injection_c": top_injection, "hold_injection_c": hold_injection,
             "bottom_injection_c": bottom_injection, "pin_v": final, "ota_out_v": at("ota_out", 15),
-            "before_transfer_v": at("pin", 8), "tau_s": tau,
+            "before_transfer_v": at("pin", 8), "tau_s": tau, "settle_window": fitted,
         }
     return halves
 
@@ -466,7 +471,8 @@ def report(result, run):
         ]
     lines += [
         f"hold step of the vref1 half at the pin, from {high['before_transfer_v']:.4f} V to {high['pin_v']:.4f} V, "
-        f"fitted {SETTLE_WINDOW[0] * 1e9:.0f} to {SETTLE_WINDOW[1] * 1e9:.0f} ns after the bottom plate returns to vcm",
+        f"fitted {high['settle_window'][0] * 1e9:.0f} to {high['settle_window'][1] * 1e9:.0f} ns after the bottom plate "
+        "returns to vcm",
         f"settling_tau_ns = {blocks['tau_s'] * 1e9:.2f}",
         f"buffer between OTA output and pin at {low['ota_out_v']:.4f} V and {high['ota_out_v']:.4f} V",
         f"buffer_gain = {blocks['buffer_gain']:.6f}",

@@ -75,7 +75,7 @@ def test_garbled_print_fails():
         stage.loop_figures(text, RUN)
 
 
-def synthetic_waves(tau, top_kick, sum_step, out_step, bottom_kick, final_sum, vcm=0.9):
+def synthetic_waves(tau, top_kick, sum_step, out_step, bottom_kick, final_sum, vcm=0.9, overshoot=0.0):
     """Node voltages a half holds at each tick end, with an exponential hold step at the pin."""
     time_axis = [index * 0.5e-9 for index in range(int(stage.tick_start(len(stage.schedule()) + 1) / 0.5e-9))]
     waves = {probe: [] for probe in stage.PROBES}
@@ -92,7 +92,9 @@ def synthetic_waves(tau, top_kick, sum_step, out_step, bottom_kick, final_sum, v
         elif position == 8:
             values = dict(sum=vcm, ota_out=vcm, top=vcm, bottom=level + bottom_kick, pin=vcm)
         else:
-            settled = vcm + step * (1 - math.exp(-(when - transfer) / tau))
+            # an overshoot of the given size that has decayed away by 200 ns
+            ring = overshoot * math.sin(math.pi * min(when - transfer, 200e-9) / 200e-9)
+            settled = vcm + step * (1 - math.exp(-(when - transfer) / tau)) + ring
             values = dict(sum=vcm + final_sum, ota_out=settled, top=vcm + final_sum, bottom=vcm, pin=settled)
         waves["pin"].append(values["pin"])
         waves["ota_out"].append(values["ota_out"])
@@ -117,3 +119,12 @@ def test_transient_figures_known_answer():
     assert halves["vref1"]["pin_v"] - halves["vcm"]["pin_v"] == pytest.approx(0.297, rel=1e-3)
     held = halves["vcm"]["hold_injection_c"]
     assert held == pytest.approx(0.37e-12 * 1e-6 - 1.02e-12 * (3e-3 - 1e-6) - 1e-12 * 0.4e-3, rel=1e-6)
+
+
+def test_settling_fitted_on_the_tail_of_an_overshoot():
+    loop = {"coupling_f": 1.02e-12, "parasitic_f": 0.37e-12}
+    time_axis, waves = synthetic_waves(tau=25e-9, top_kick=0.4e-3, sum_step=-1e-6, out_step=-3e-3,
+                                       bottom_kick=5e-3, final_sum=0.0, overshoot=10e-3)
+    halves = stage.transient_figures(time_axis, waves, loop, 1e-12, RUN)
+    assert halves["vref1"]["settle_window"] == (200e-9, 300e-9)
+    assert halves["vref1"]["tau_s"] == pytest.approx(25e-9, rel=0.02)
