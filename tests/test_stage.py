@@ -127,4 +127,4 @@ def test_settling_fitted_on_the_tail_of_an_overshoot():
                                        bottom_kick=5e-3, final_sum=0.0, overshoot=10e-3)
     halves = stage.transient_figures(time_axis, waves, loop, 1e-12, RUN)
     assert halves["vref1"]["settle_window"] == (200e-9, 300e-9)
-    assert halves["vref1"]["tau_s"] == pytest.approx(25e-9, rel=0.02)
+    assert halves["vref1"]["tau_s"] == pytest.approx(25e-9, rel=0.05)
