@@ -209,20 +209,52 @@ report each unit's neighbour.
 Layout
 ------
 
-The array is drawn by a klayout.db script (layout/lifecap_array.py, ``make layout``) as 5 x 8
-sites at a 26 um pitch. A 3 x 6 core holds the sixteen units, the feedback unit at its centre and
-one inner dummy, in a ring of 22 grounded dummies. Every unit site is the same tile: a 22.21 um
-cap_mim_m3_1 whose top plate is reached through a small metal 4 patch at the edge of the capm,
-with its four transmission gates and their gating from the kit's standard cells (four nand2_1,
-four inv_1 and the tap cells) under the bottom plate. The feedback site holds the T-switch reset,
-its rest gates and the reference-line select under its bottom plate. The dummies carry the same
-MIM and the same lines, with both plates on vss and no devices. The summing bus runs on metal 5 in
-the channel above each row and the output line on metal 4 in the channel beside each column, so
-both cross every unit the same way.
+Every analog block is drawn by a short klayout.db script of its own (``make layout``), and the
+scripts share layout/devices.py for what each of them draws: MOS rows with their contacts, tap
+rings and strips, the high-resistance poly resistor and the MIM.
+
+The array (layout/lifecap_array.py) is 5 x 8 sites at a 26 um pitch. A 3 x 6 core holds the
+sixteen units, the feedback unit at its centre and one inner dummy, in a ring of 22 grounded
+dummies. Every unit site is the same tile: a 22.21 um cap_mim_m3_1 whose top plate is reached
+through a small metal 4 patch at the edge of the capm, with its four transmission gates and their
+gating from the kit's standard cells (four nand2_1, four inv_1 and the tap cells) under the bottom
+plate. The feedback site holds the T-switch reset, its rest gates and the reference-line select
+under its bottom plate. The dummies carry the same MIM and the same lines, with both plates on vss
+and no devices. The summing bus runs on metal 5 in the channel above each row and the output line
+on metal 4 in the channel beside each column, so both cross every unit the same way. The bus and
+the sum drops stop short of the left dummy column and leave out the top dummy row, which no unit
+sees, to keep the summing node light.
+
+The OTA (layout/lifecap_ota.py) has its input pair in two lvt rows crossed (AABB over BBAA), a
+common centroid with the tail on the outer strips and the end dummies, inside its own guard ring.
+The folding sources are interdigitated three times per row with the second row crossed, the sinks
+and both cascode pairs are placed about one centroid, and no dummy puts diffusion on a fold,
+mirror or sink node. The 6 pF MIM sits beside the output devices with its bottom plate on vss. The
+summing input is a short stub of 2.9 fF.
+
+The buffer (layout/lifecap_buffer.py) has its input pair and its mirror interdigitated in one row
+each with end dummies, the references centred in their mirror rows, and the 2 pF Miller MIM and
+the zero resistor beside the output device. The follower's feedback is wired at the level above.
+
+The bias block (layout/lifecap_bias.py) has its three bottom mirrors in one common-centroid row of
+four-finger devices, the three cascodes as islands with end dummies centred over the reference,
+and the drop resistor between two dummy strips.
 
 .. figure:: plots/lifecap_array_layout.png
 
    The drawn array, from the built GDS (``make layout-plot``, a generated file).
+
+.. figure:: plots/lifecap_ota_layout.png
+
+   The drawn OTA (generated, as above).
+
+.. figure:: plots/lifecap_buffer_layout.png
+
+   The drawn buffer (generated, as above).
+
+.. figure:: plots/lifecap_bias_layout.png
+
+   The drawn bias block (generated, as above).
 
 Area
 ----
@@ -236,14 +268,22 @@ Area
    * - lifecap_array, 5 x 8 sites with the dummy ring
      - 30,524 um2
      - drawn layout (lifecap_array.area_um2 of signoff/lifecap_array.toml)
+   * - lifecap_ota
+     - 5,388 um2
+     - drawn layout (lifecap_ota.area_um2 of signoff/lifecap_ota.toml)
+   * - lifecap_buffer
+     - 3,603 um2
+     - drawn layout (lifecap_buffer.area_um2 of signoff/lifecap_buffer.toml)
+   * - lifecap_bias
+     - 1,284 um2
+     - drawn layout (lifecap_bias.area_um2 of signoff/lifecap_bias.toml)
+   * - analog core, the four blocks
+     - 40,799 um2
+     - sum of the four, before a top level is drawn
    * - lifecap_sequencer
      - 6,681 um2 core (7,460 um2 die, 2,972 um2 of standard cells, 330 cells with taps and
        timing buffers)
      - routed by the flow (flow.core_area_um2, flow.die_area_um2, flow.cell_area_um2)
-   * - lifecap_ota, lifecap_buffer, lifecap_bias
-     - not drawn
-     - no layout exists; "lifecapmonitor architecture", section Budgets, estimates about
-       0.01 mm2 for the three
 
 
 Electrical characteristics
