@@ -121,7 +121,8 @@ RUN_LABEL ?= the signoff run in $(MONITOR_RUN) and $(ARRAY_RUN)
 datasheet: tools
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m lifecap.characteristics --run signoff/lifecapmonitor.toml $(MONITOR_RUN) \
-	  --run signoff/lifecap_array.toml $(ARRAY_RUN) --label "$(RUN_LABEL)"
+	  --run signoff/lifecap_array.toml $(ARRAY_RUN) $(foreach block,ota buffer bias,--run signoff/lifecap_$(block).toml build/signoff/lifecap_$(block)) \
+	  --label "$(RUN_LABEL)"
 	$(PYTHON) -m lifecap.datasheet_plots $(MONITOR_RUN)
 
 # each block's shortest testbench at the crossings of the ranges, outside CI; a missed row is

@@ -290,8 +290,8 @@ Electrical characteristics
 --------------------------
 
 The table below is generated from the figures of the sign-off run it names. In every testbench
-that contains the array, the array is its extracted layout (capacitance only), and the OTA,
-buffer and bias block are schematics with junction areas and estimated wire loads. The noise rows
+the array, the OTA, the buffer and the bias block are their extracted layouts (capacitance only),
+and lifecap_top keeps estimated loads only for the wires between the blocks. The noise rows
 are .noise estimates, because ngspice has no periodic noise analysis. The active current counts
 the bias, the OTA, the buffer, the array's gating and the sequencer as kit-cell transistors (its
 share 0.0100 mA at tt and 0.0186 mA at ff); the kit's cell netlists carry no junction areas or

@@ -12,18 +12,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# what each bench simulates; the array is its extracted layout wherever it takes part
+# what each bench simulates; every drawn block is its extracted layout wherever it takes part
+CORE = "extracted array, OTA, buffer and bias"
 SOURCES = {
-    "scan": "extracted array, other blocks schematic",
-    "noise": "extracted array, other blocks schematic",
-    "wakeup": "extracted array, other blocks schematic",
-    "droop": "extracted array, other blocks schematic",
-    "power": "extracted array, other blocks schematic",
-    "ota_stability": "extracted array, other blocks schematic",
-    "buffer_stability": "schematic (buffer and bias)",
+    "scan": CORE,
+    "noise": CORE,
+    "wakeup": CORE,
+    "droop": CORE,
+    "power": CORE + ", sequencer as kit-cell transistors",
+    "ota_stability": CORE,
+    "buffer_stability": "extracted buffer and bias",
     "array_charge": "extracted array",
-    "stage": "extracted array, other blocks schematic",
-    "model": "model against extracted array",
+    "ota_gain": "extracted OTA",
+    "buffer_settling": "extracted buffer",
+    "bias_currents": "extracted bias block",
+    "stage": CORE,
+    "model": "model against the extracted core",
     "sequencer": "RTL and model",
     "sequencer_reset": "RTL and gate-level netlist",
     "flow": "routed sequencer",
