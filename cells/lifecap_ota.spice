@@ -19,10 +19,17 @@ xm3 fold_left ibias vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 ad=27.84 as
 xm4 fold_right ibias vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; matches xm3
 xm5 mirror pcasc fold_left vdda sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion keeps vdsat near 0.1 V
 xm6 out pcasc fold_right vdda sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches xm5
-xm7 mirror ncasc sink_left vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nmos cascode, 10 uA, two fingers for the ABBA islands
+xm7 mirror ncasc sink_left vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nmos cascode, 10 uA, two fingers on one shared drain
 xm8 out ncasc sink_right vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xm7
 xm9 sink_left mirror vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; large overdrive keeps its noise low, two fingers for the ABBA row
 xm10 sink_right mirror vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches xm9
+
+* end dummies held off, gate and outer strip on the rail, so that no dummy strip lands on a fold,
+* mirror or sink node; each shares its inner strip with the device it ends, whose ad or as counts it
+xmd5 fold_left vdda vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=0 as=5.8 pd=0 ps=40.58 ; ends of the xm5 island
+xmd7 sink_left vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=0 as=2.9 pd=0 ps=20.58 ; ends of the xm7 island
+xmd8 sink_right vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=0 as=2.9 pd=0 ps=20.58 ; source ends of the two xm8 islands
+xmd9 sink_left vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=2 ad=0 as=0.435 pd=0 ps=3.58 ; ends of the sink row, beside the xm9 drains
 
 * hold bandwidth
 xcload out vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6 pf, hold loop near 6.5 mhz, narrow for noise within the settling margin

@@ -5,16 +5,24 @@ import klayout.db as db
 
 from devices import Drawing, mim, mos_row, tap_ring, tap_strip
 
-# Matching: the input pair xm1/xm2 is a common-centroid quad of two lvt rows, ABBA over BAAB,
-# with end dummies tied to their drain strips, in a guard ring of its own. The inn bars of both
-# rows face each other between the rows and leave to the left on one short met2 stub, while the
-# drains and the tail leave to the right on met2 over the far halves of the rows. The folding
-# sources xm3/xm4 alternate in pairs on shared vdda strips (AABBBBAA three times, the second row
-# crossed), and the sinks xm9/xm10 stand ABBA on shared vss strips. The cascodes xm5/xm6 and
-# xm7/xm8 have sources of their own, so they are islands with end dummies, placed ABBA. The load
-# MIM lies right of the output devices with its bottom plate on vss.
+# Matching: the input pair xm1/xm2 is a common-centroid quad of two lvt rows, AABB over BBAA,
+# in a guard ring of its own. Each row has the tail on its outer strips and between the devices,
+# so its end dummies are tied to the tail and the drains (the fold nodes) are single shared
+# strips. The inn bars of both rows lie between the rows and leave to the left on one short met2
+# stub, while the drains and the tail leave to the right on met2. The folding sources xm3/xm4
+# alternate in pairs on shared vdda strips (AABBBBAA three times, the second row crossed), and
+# the sinks xm9/xm10 stand ABBA on shared vss strips. The cascodes xm5/xm6 and xm7/xm8 have
+# sources of their own, so each pair is one island of the first device between two islands of
+# the second (BAAB by fingers, on one centroid).
+#
+# No dummy puts a strip on fold_left, fold_right, mirror, sink_left or sink_right. A dummy beside
+# a strip of those nets is held off, with its gate and outer strip on the rail, and the schematic
+# lists it (xmd5, xmd7, xmd8, xmd9) so that LVS keeps matching. Dummies beside out are shorted on
+# out. Those nets run on minimum-width met2 and 0.3 um met3, with the two fold lines 1.7 um apart.
+# The load MIM lies right of the output devices with its bottom plate on vss.
 
 RING = 0.34
+SIGNAL = 0.14
 WIDTH = 36.67
 MIM_X = 38.67
 MIM_Y = 1.2
@@ -46,10 +54,11 @@ TAIL_X = 7.9
 TAIL_Y = 11.33
 SINK_X = 15.5
 SINK_Y = 23.0
-NCASCODE_X = 22.9
+NCASCODE_X = 23.0
 NCASCODE_Y = 15.06
 SINK_LEFT_LINE = 22.0
 SINK_RIGHT_LINE = 21.4
+NCASCODE_VSS_LINE = NCASCODE_Y + 3.0
 INP_X = 0.55
 BIAS_TOP = 13.0
 REFERENCE_X = 23.2
@@ -61,10 +70,11 @@ PD_X = 31.0
 
 # met3 lines between the bands
 VERTICAL_X = {
-    "fold_left": 8.5, "fold_right": 9.3, "nbias": 21.5, "ncasc": 22.5,
+    "fold_left": 8.5, "fold_right": 10.5, "nbias": 21.5, "ncasc": 22.5,
     "pcasc": 26.5, "mirror": 28.0, "out": 37.0,
 }
 
+FAST = ("fold_left", "fold_right", "mirror")
 FOLD_ORDER = "D" + "AABBBBAA" * 3 + "D"
 FOLD_CROSSED = "D" + "BBAAAABB" * 3 + "D"
 BIAS_ORDER = "DPCCQQPPQQPPQD"
@@ -83,8 +93,8 @@ def tie(draw, row, which, end):
     riser(draw, strip, row.metal_high if level > row.high else row.metal_low, level)
 
 
-def track(draw, y, x0, x1, vias, landing=True):
-    draw.hline("met2", y, x0, x1, 0.3)
+def track(draw, y, x0, x1, vias, landing=True, width=0.3):
+    draw.hline("met2", y, x0, x1, width)
     for x in vias:
         draw.via1(x, y, landing)
 
@@ -94,6 +104,10 @@ def gate_contact(draw, x, level, x0, x1):
     draw.box("li", min(x - 0.165, x0), level - 0.085, max(x + 0.165, x1), level + 0.085)
     draw.mcon(x, level)
     draw.via1(x, level)
+
+
+def strips_on(islands, net):
+    return [x for letter, island, nets in islands for x, strip_net in zip(island.strips, nets) if strip_net == net]
 
 
 def implant(draw, layer, islands):
@@ -117,7 +131,7 @@ def build(path):
     # met3 verticals between the bands
     for net, levels in taps.items():
         x = VERTICAL_X[net]
-        draw.vline("met3", x, min(levels), max(levels), 0.4)
+        draw.vline("met3", x, min(levels), max(levels), 0.3 if net in FAST else 0.4)
         for level in levels:
             draw.via2(x, level)
     load(draw, taps)
@@ -149,7 +163,7 @@ def pmos(draw, taps):
         tie(draw, row, 1, len(row.strips) - 1)
         for letter, net, offset in (("A", "fold_left", 2.8), ("B", "fold_right", 1.2)):
             xs = [row.strips[index] for index in range(2, len(order) - 1, 2) if order[index - 1] == letter]
-            track(draw, row.low + offset, xs[0], xs[-1], xs)
+            track(draw, row.low + offset, xs[0], xs[-1], xs, width=SIGNAL)
             taps[net].append(row.low + offset)
 
     # bias row: xmpb0 (P) on ibias, xmpb1 (Q) on nbias, xmpb3 (C) on ncasc, all gated by ibias
@@ -182,27 +196,31 @@ def pmos(draw, taps):
     riser(draw, SPINE_X, lower_bar[0] - 0.16, ibias_level + 0.16)
     draw.via1(SPINE_X, ibias_level)
 
-    # cascodes xm5 (A) and xm6 (B): islands of two fingers, sources outside, drains in the middle
-    island_width = 4 * 1.29 + 0.29
+    # cascodes xm5 (A) and xm6 (B): xm5 with its sources outside, xm6 with its drains outside
     islands = []
-    for index, letter in enumerate("ABBA"):
-        x = ROW_X + index * (island_width + ISLAND_GAP)
-        island = mos_row(draw, "pfet_01v8", x, CASCODE_Y, 10.0, 1.0, "D" + letter * 2 + "D", bottom="D")
-        tie(draw, island, 0, 0)
-        tie(draw, island, 1, 4)
-        islands.append((letter, island))
-    implant(draw, "psdm", islands)
+    x = ROW_X
+    for letter, nets in (("B", ["out", "out", "fold_right", "out", "out"]),
+                         ("A", ["vdda", "fold_left", "mirror", "fold_left", "mirror", "fold_left", "vdda"]),
+                         ("B", ["out", "out", "fold_right", "out", "out"])):
+        order = "D" + letter * (len(nets) - 3) + "D"
+        island = mos_row(draw, "pfet_01v8", x, CASCODE_Y, 10.0, 1.0, order, bottom="D")
+        for which, end in ((0, 0), (1, len(nets) - 1)):
+            tie(draw, island, which, end)
+            if nets[end] == "vdda":
+                riser(draw, island.strips[end], island.metal_low, ring_bottom)
+        islands.append((letter, island, nets))
+        x = island.strips[-1] + 0.145 + ISLAND_GAP
+    implant(draw, "psdm", [(letter, island) for letter, island, nets in islands])
     lines = {"fold_left": CASCODE_Y + 8.6, "fold_right": CASCODE_Y + 7.4,
              "mirror": CASCODE_Y + 2.6, "out": CASCODE_Y + 1.4}
-    for net, letter, indices in (("fold_left", "A", (0, 1, 3, 4)), ("fold_right", "B", (0, 1, 3, 4)),
-                                 ("mirror", "A", (2,)), ("out", "B", (2,))):
-        xs = [island.strips[index] for name, island in islands if name == letter for index in indices]
-        end = VERTICAL_X[net] if net in ("mirror", "out") else xs[-1]
-        track(draw, lines[net], xs[0], max(end, xs[-1]), xs)
-        taps[net].append(lines[net])
+    for net, level in lines.items():
+        xs = strips_on(islands, net)
+        track(draw, level, min(xs[0], VERTICAL_X[net]), max(xs[-1], VERTICAL_X[net]), xs,
+              width=0.3 if net == "out" else SIGNAL)
+        taps[net].append(level)
 
     # pcasc: the islands' gate bars and xmpb4 beside them as a diode
-    first_bar = islands[0][1].bar("A")
+    first_bar = islands[0][1].bar("B")
     pcasc_level = first_bar[0]
     diode = mos_row(draw, "pfet_01v8", DIODE_X, CASCODE_Y + 10.0 - 2.2, 2.2, 1.5, "A", bottom="")
     draw.box("li", first_bar[1], pcasc_level - 0.085, diode.strips[1] + 0.165, pcasc_level + 0.085)
@@ -238,42 +256,43 @@ def nmos(draw, taps):
     tap_ring(draw, "p", 0.0, 0.0, WIDTH, NMOS_TOP, RING)
     ring_bottom = RING / 2
     ring_top = NMOS_TOP - RING / 2
+    ring_right = WIDTH - RING / 2
 
     # input pair: xm1 (A) on inp, xm2 (B) on inn, its inn bars between the rows
     tap_ring(draw, "p", *PAIR_RING, RING)
-    high = mos_row(draw, "nfet_01v8_lvt", PAIR_X, PAIR_HIGH, 5.0, 0.35, "DABBAD", bottom="B")
-    low = mos_row(draw, "nfet_01v8_lvt", PAIR_X, PAIR_LOW, 5.0, 0.35, "DBAABD", bottom="AD")
+    high = mos_row(draw, "nfet_01v8_lvt", PAIR_X, PAIR_HIGH, 5.0, 0.35, "DAABBD", bottom="B")
+    low = mos_row(draw, "nfet_01v8_lvt", PAIR_X, PAIR_LOW, 5.0, 0.35, "DBBAAD", bottom="AD")
     for row in (high, low):
         tie(draw, row, 0, 0)
         tie(draw, row, 1, 6)
     tail = mos_row(draw, "nfet_01v8", TAIL_X, TAIL_Y, 10.0, 2.0, "DTTTD", bottom="T")
     tail_strips = [tail.strips[index] for index in (2, 4, 5)]
-    outer, inner = ["fold_left", "fold_right"], ["fold_right", "fold_left"]
-    for row, (drain, middle), levels in ((high, outer, {"fold_left": 4.4, "fold_right": 3.7, "tail": 3.0}),
-                                         (low, inner, {"fold_right": 0.6, "fold_left": 1.3, "tail": 2.0})):
-        nets = [drain, drain, "tail", middle, "tail", drain, drain]
+    for row, (first, second), levels in ((high, ("fold_left", "fold_right"), {"fold_left": 4.4, "fold_right": 3.7, "tail": 3.0}),
+                                         (low, ("fold_right", "fold_left"), {"fold_right": 0.6, "fold_left": 1.3, "tail": 2.0})):
+        nets = ["tail", "tail", first, "tail", second, "tail", "tail"]
         for net, offset in levels.items():
             xs = [x for x, strip_net in zip(row.strips, nets) if strip_net == net]
             level = row.low + offset
             if net == "tail":
                 track(draw, level, xs[0], tail_strips[-1], xs + tail_strips)
             else:
-                track(draw, level, xs[0], VERTICAL_X[net], xs)
+                track(draw, level, xs[0], VERTICAL_X[net], xs, width=SIGNAL)
                 taps[net].append(level)
 
     inn_high, inn_low = high.bar("B"), low.bar("B")
-    inn_x = (inn_high[1] + inn_high[2]) / 2
+    inn_x = (inn_high[1] + inn_low[2]) / 2
     inn_level = (inn_high[0] + inn_low[0]) / 2
-    draw.box("li", inn_high[1], inn_low[0] - 0.085, inn_high[2], inn_high[0] + 0.085)
+    draw.box("li", inn_low[1], inn_low[0] - 0.085, inn_high[2], inn_high[0] + 0.085)
     draw.mcon(inn_x, inn_level)
     draw.via1(inn_x, inn_level)
     track(draw, inn_level, 0.0, inn_x, [])
     draw.label("met2", "inn", 0.3, inn_level, port=True)
 
     for bar in (high.bar("A"), low.bar("A")):
-        draw.mcon(inn_x, bar[0])
-        draw.via1(inn_x, bar[0])
-        track(draw, bar[0], 0.0 if bar[0] < inn_level else INP_X, inn_x, [])
+        inp_x = (bar[1] + bar[2]) / 2
+        draw.mcon(inp_x, bar[0])
+        draw.via1(inp_x, bar[0])
+        track(draw, bar[0], 0.0 if bar[0] < inn_level else INP_X, inp_x, [])
         draw.via2(INP_X, bar[0])
     draw.vline("met3", INP_X, low.bar("A")[0], high.bar("A")[0], 0.4)
     draw.label("met2", "inp", 0.3, low.bar("A")[0], port=True)
@@ -286,13 +305,13 @@ def nmos(draw, taps):
     nbias_line, x0, x1 = tail.bar("T")
     gate_contact(draw, VERTICAL_X["nbias"] - 0.5, nbias_line, x0, x1)
 
-    # sinks xm9 (A) and xm10 (B): ABBA on shared vss strips, gate bar below
+    # sinks xm9 (A) and xm10 (B): ABBA on shared vss strips, gate bar below, end dummies off
     sink = mos_row(draw, "nfet_01v8", SINK_X, SINK_Y, 0.75, 3.0, "DABBAD", bottom="AB")
     tie(draw, sink, 0, 0)
     tie(draw, sink, 1, 6)
-    for index in (2, 4):
+    for index in (0, 2, 4, 6):
         riser(draw, sink.strips[index], sink.metal_high, ring_top)
-    left = [sink.strips[index] for index in (0, 1, 5, 6)]
+    left = [sink.strips[index] for index in (1, 5)]
     right = [sink.strips[3]]
     for x in left:
         riser(draw, x, sink.metal_low, SINK_LEFT_LINE)
@@ -302,29 +321,37 @@ def nmos(draw, taps):
     mirror_x = sink.strips[4]
     draw.mcon(mirror_x, mirror_level)
     draw.via1(mirror_x, mirror_level)
-    track(draw, mirror_level, VERTICAL_X["mirror"], mirror_x, [])
+    track(draw, mirror_level, VERTICAL_X["mirror"], mirror_x, [], width=SIGNAL)
     taps["mirror"].append(mirror_level)
 
-    # cascodes xm7 (A) and xm8 (B): one finger an island, source left, drain right
+    # cascodes xm7 (A) and xm8 (B): xm7 on a shared drain, off dummies on a vss line to the ring
     islands = []
-    for index, letter in enumerate("ABBA"):
-        x = NCASCODE_X + index * (3 * 0.79 + 0.29 + ISLAND_GAP)
-        island = mos_row(draw, "nfet_01v8", x, NCASCODE_Y, 5.0, 0.5, "D" + letter + "D", bottom=letter)
+    x = NCASCODE_X
+    for letter, nets in (("B", ["vss", "sink_right", "out", "out"]),
+                         ("A", ["vss", "sink_left", "mirror", "sink_left", "vss"]),
+                         ("B", ["vss", "sink_right", "out", "out"])):
+        order = "D" + letter * (len(nets) - 3) + "D"
+        island = mos_row(draw, "nfet_01v8", x, NCASCODE_Y, 5.0, 0.5, order, bottom=letter)
         tie(draw, island, 0, 0)
-        tie(draw, island, 1, 3)
-        line = SINK_LEFT_LINE if letter == "A" else SINK_RIGHT_LINE
-        for strip in island.strips[:2]:
-            riser(draw, strip, island.metal_high, line)
-        (left if letter == "A" else right).extend(island.strips[:2])
-        islands.append((letter, island))
-    implant(draw, "nsdm", islands)
-    track(draw, SINK_LEFT_LINE, min(left), max(left), left)
-    track(draw, SINK_RIGHT_LINE, min(right), max(right), right)
-    for net, letter, level in (("mirror", "A", NCASCODE_Y + 0.85), ("out", "B", NCASCODE_Y + 1.55)):
-        xs = [island.strips[index] for name, island in islands if name == letter for index in (2, 3)]
-        track(draw, level, min(xs[0], VERTICAL_X[net]), max(xs[-1], VERTICAL_X[net]), xs)
+        tie(draw, island, 1, len(nets) - 1)
+        islands.append((letter, island, nets))
+        x = island.strips[-1] + 0.145 + ISLAND_GAP
+    implant(draw, "nsdm", [(letter, island) for letter, island, nets in islands])
+
+    for net, line, group in (("sink_left", SINK_LEFT_LINE, left), ("sink_right", SINK_RIGHT_LINE, right)):
+        for strip in strips_on(islands, net):
+            riser(draw, strip, islands[0][1].metal_high, line)
+            group.append(strip)
+        track(draw, line, min(group), max(group), group)
+    ends = strips_on(islands, "vss")
+    track(draw, NCASCODE_VSS_LINE, min(ends), ring_right, ends + [ring_right])
+    for net, level in (("mirror", NCASCODE_Y + 0.85), ("out", NCASCODE_Y + 1.55)):
+        xs = strips_on(islands, net)
+        track(draw, level, min(xs[0], VERTICAL_X[net]), max(xs[-1], VERTICAL_X[net]), xs,
+              width=0.3 if net == "out" else SIGNAL)
         taps[net].append(level)
-    first, last = islands[0][1].bar("A"), islands[-1][1].bar("A")
+    (first_letter, first_island, _), (last_letter, last_island, _) = islands[0], islands[-1]
+    first, last = first_island.bar(first_letter), last_island.bar(last_letter)
     gate_contact(draw, VERTICAL_X["ncasc"] - 0.5, first[0], first[1], last[2])
     track(draw, first[0], VERTICAL_X["ncasc"] - 0.5, VERTICAL_X["ncasc"], [])
     taps["ncasc"].append(first[0])
