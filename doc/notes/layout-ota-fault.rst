@@ -47,7 +47,7 @@ inn to vss, 300 fF                        67.5 deg
 
 Only mirror responds enough, and it needs about 350 fF to ground or 100 fF to out. Metal gives at
 most 0.13 fF/um2 (met2 over met1), so a strap of the usual width adds a few femtofarads, and a
-shorted 10 x 2 um nfet dummy on mirror cost only 2.0 deg at tt. A met4 plate over the MIM on
-mirror added no coupling to out in Magic's extraction, which does not couple metal 4 to the MIM's
-top plate. The met2 plate under the MIM is the largest area in the cell with nothing else on
-metal 2, and it is the only single slip found that fails the row.
+shorted 10 x 2 um nfet dummy on mirror cost only 2.0 deg at tt. A 53 x 50 um met4 plate over the
+MIM on mirror added only 1.4 fF in Magic's extraction, 0.2 fF of it to out. The met2 plate under
+the MIM is the largest area in the cell with nothing else on metal 2, and it is the only single
+slip found that fails the row.

@@ -79,7 +79,10 @@ fault is bottom_strap_under_sum (a metal 4 strap on every bottom tab under the s
 because the old one was caught through metal 4 over the capm, which Magic extracts as coupling to
 the bottom plate while the capm plate takes that field in silicon. With the new fault the stage
 testbench read K = 2.47, 2.20 and 2.82 mV at tt, ss and ff, against 1.26, 1.12 and 1.46 mV
-without it (Readout model, section Planted fault). CI was not rerun on it.
+without it (Readout model, section Planted fault). CI was not rerun on it. The OTA's layout fault
+mim_shield_on_mirror (a met2 plate under the load MIM joined to the mirror line) took the reset
+phase margin to 59.1, 58.6 and 59.9° at tt, ss and ff in a run of the ota_stability testbench,
+outside CI (Layout fault for the OTA's reset phase margin).
 
 The sequencer's share of the active current comes from the kit's cell netlists, which carry no
 junction areas or cell wiring; the same cells extracted from the kit's layout drew 22.7 µA
