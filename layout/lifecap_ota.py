@@ -13,12 +13,13 @@ from devices import Drawing, mim, mos_row, tap_ring, tap_strip
 # alternate in pairs on shared vdda strips (AABBBBAA three times, the second row crossed), and
 # the sinks xm9/xm10 stand ABBA on shared vss strips. The cascodes xm5/xm6 and xm7/xm8 have
 # sources of their own, so each pair is one island of the first device between two islands of
-# the second (BAAB by fingers, on one centroid).
+# the second (BBAAAABB and BAAB by fingers, each on one centroid).
 #
 # No dummy puts a strip on fold_left, fold_right, mirror, sink_left or sink_right. A dummy beside
 # a strip of those nets is held off, with its gate and outer strip on the rail, and the schematic
 # lists it (xmd5, xmd7, xmd8, xmd9) so that LVS keeps matching. Dummies beside out are shorted on
-# out. Those nets run on minimum-width met2 and 0.3 um met3, with the two fold lines 1.7 um apart.
+# out. The fold and mirror lines run on minimum-width met2 and 0.3 um met3, and the two fold
+# verticals stand 1.7 um apart.
 # The load MIM lies right of the output devices with its bottom plate on vss.
 
 RING = 0.34
