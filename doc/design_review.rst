@@ -285,3 +285,124 @@ Cases found while mending the first whole circuit
        least length carries a channel charge that grows as its resistance falls, so both cannot
        be met by sizing alone.
      - unit_error with four mismatch samples a corner, doc/notes/unit-top-switch-spread.rst.
+
+Review of the complete circuit
+------------------------------
+
+The complete circuit (drawn array, readout model, the sequencer's testbenches and flow, the
+datasheet) was reviewed in the same way, by reading it and by rerunning its CI on a clean clone,
+on eight cores and on two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The kit's MOS switches make 8 to 13 % less channel noise than kT/C at zero Vds, and the
+       noise testbench took the unit's and the island's sampled terms through them, while its
+       own kT/C check sampled through a resistor. The noise row read 204.5 uV at ff where about
+       211 uV is physical.
+     - serious
+     - The sampled terms come from capacitance: kT/Cn of the testbench's unit-sized check
+       capacitor at the corner, and kT (Cfb + Cp)/Cfb^2 with Cp/Cfb from the testbench's own AC
+       run. The switch runs are printed beside them.
+     - noise row at every corner at 85 C, and noise_sampled_unit, which is now the kT/Cn that
+       the total counts. doc/notes/noise-margin-summing-node.rst.
+   * - N2
+     - model_agreement compares ratios, in which every term common to the units cancels, so a
+       model without offset, parasitic, injection, gain or K would pass it.
+     - serious
+     - The model testbench prints the worst |Vn_model - Vn_transistors| over the units, and the
+       worst held half beside it.
+     - The project row model_vn_agreement (30 uV) at every corner, and tests/test_model_vn_row.py:
+       on the block figures and transistor scan of a tt run, the full model is 1.79 uV off, a
+       model without the island's hold charge 1256 uV and one with an ideal amplifier 64.4 uV.
+   * - N3
+     - The model's planted fault top_plate_full_met4 was caught only because Magic extracts
+       metal 4 over the capm as coupling to metal 3, which in silicon the plate shields.
+     - minor
+     - Replaced by bottom_strap_under_sum: a metal 4 strap on every bottom tab under the summing
+       bus, DRC and LVS clean, which adds 4.1 fF from each unit's bottom plate to the summing
+       node and its own top plate.
+     - stage_additive_term fails at tt, ss and ff with it (K 2.47, 2.20 and 2.82 mV against 1.26,
+       1.12 and 1.46 mV without, measured outside CI). doc/notes/layout-fault-strap-length.rst.
+   * - N4
+     - Case M1 gave the charge testbench's reltol as 1e-5; lifecap_bias's comment put the bottom
+       drains 0.2 V above vdsat; doc/statistics.rst did not name the kit's model set; the sum
+       wire between the array and the OTA had no load.
+     - minor
+     - Texts corrected (the drop resistor keeps its size, doc/notes/bias-drop-resistor.rst, since
+       a larger one lifts the output floor past the OTA's diode at ss); 10 fF on the sum wire in
+       lifecap_top and in the testbenches that wire the blocks themselves.
+     - Read.
+   * - N5
+     - On two cores CI failed: the monitor's configuration, started at a lower priority beside
+       the array's, starved, and its first scans hit their time-outs. CI needed 200 CPU-minutes
+       there.
+     - serious, for delivery
+     - .ci/run runs the monitor beside the drawn blocks only with six cores or more, and else
+       one configuration at a time on every core; every long time-out leaves room for a slower
+       machine; every testbench prints its ngspice CPU, tabulated by ``make ci-cpu``; .ci/run
+       prints its CPU beside its wall time.
+     - The two CI runs in the README, and doc/notes/ci-time.rst. CI's CPU stays in
+       signoff/pending with its figure and the attempts.
+
+Cases found while drawing the core
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The first OTA layout tied its end dummies to the strips beside them, the fold, mirror and
+       sink nodes, and Magic counts a net's whole diffusion again on a shorted dummy. The reset
+       phase margin fell from 69 to 62 deg.
+     - serious, for the layout
+     - No dummy puts diffusion on a fast node: the input pair has its tail outside, and a dummy
+       beside a fast strip is an off device on the rail, listed in the schematic.
+     - ota_reset_phase_margin at every corner, and the planted fault mim_shield_on_mirror that
+       it catches. doc/notes/layout-ota-dummies.rst.
+   * - D2
+     - The drawn buffer wired its follower inside the cell, so the stability testbench could no
+       longer break its loop on the extracted layout.
+     - serious, for the testbench
+     - lifecap_buffer is the amplifier with inn as a port, and the follower is wired by its
+       instance.
+     - buffer_phase_margin on the extracted buffer at every corner.
+   * - D3
+     - With digital clock edges the wake-up testbench's wake edge fell on a clock edge, and the
+       figure moved by one tick with the order of two events.
+     - minor, for the testbench
+     - The wake edge rises 10 ns before a clock edge, and the figure is taken from it.
+     - wakeup row; doc/notes/droop-wakeup-digital-clock.rst.
+   * - D4
+     - The planted bias fault patched the schematic alone, which no longer reaches a simulation
+       of the drawn block and breaks its LVS instead.
+     - serious, for the fault
+     - The patch draws the same slip in the layout script.
+     - The fault's entry, which rebuilds the layout; doc/notes/layout-fault-bias-pulldown.rst.
+   * - D5
+     - On the drawn core at ff the hold step overshoots by 0.7 mV at 200 ns before it settles, and
+       the stage's fit of the settling time constant between 100 and 200 ns found no decay, so
+       the model testbench stopped.
+     - serious, for the testbench
+     - The fit takes the first of three 100 ns windows in which the error keeps its sign and
+       shrinks.
+     - model and stage testbenches at every corner; a test with an early overshoot.
+   * - D6
+     - No DRC and LVS clean slip of the buffer's layout fails its settling row, which the source
+       (the OTA's output into 6 pF) and the tester pin set.
+     - minor
+     - The new blocks' layout fault is the OTA's (D1).
+     - doc/notes/buffer-settling-fault.rst.
