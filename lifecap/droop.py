@@ -5,7 +5,7 @@ The junctions are found by net, so the same bench runs on the schematic and on t
 
 import sys
 
-from lifecap import array_nets, bench, scan
+from lifecap import array_nets, bench, tester
 
 ISLAND = ("sum", "top0")
 STOP_TIME = 24e-6
@@ -21,49 +21,11 @@ def junction_lines(diffusions):
 
 
 def deck_text(run, cells, sequencer, diffusions):
-    top = bench.ROOT / "cells" / "lifecap_top.spice"
     junctions = "\n".join(junction_lines(diffusions))
-    clock_source, clock_node, sequencer_cell = scan.clock_lines("digital")
+    # gmin's shunt across every junction would stand in for the leakage this testbench measures
+    circuit = tester.circuit(run, cells, sequencer, options=".options gmin=1e-15\n")
     return f"""lifecap held-output droop in test mode at {run['corner']}
-.include {run['header']}
-* gmin's shunt across every junction would stand in for the leakage this testbench measures
-.options gmin=1e-15
-.include {run['netlist']}
-.include {cells}
-.include {top}
-.include {sequencer}
-
-* bench supplies and references
-vdda vdda 0 {{vdd}}
-vccd vccd 0 {{vdd}}
-vref1_source vref1_bench 0 {{vref1}}
-rvref1 vref1_bench vref1 100
-vcm_source vcm_bench 0 {{vcm}}
-rvcm vcm_bench vcm 100
-
-* pad, esd and trace on every bench-fed pin
-cibias_pad ibias_pin 0 5p
-cvref1_pad vref1 0 5p
-cvcm_pad vcm 0 5p
-
-* tester pin
-rpin pin_out pin 1k
-cpin pin 0 20p
-
-{clock_source}
-* tester controls, 1 ns edges behind 50 ohm
-rrst rst_source rst_n 50
-rwake wake_source wake 50
-rtm tm_source tm 50
-rstrobe strobe_source strobe 50
-
-xsequencer {clock_node} rst_n wake tm strobe pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
-+ sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm valid frame busy
-+ {sequencer_cell}
-xtop vdda vccd 0 ibias_pin vref1 vcm pin_out pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
-+ sel10 sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm lifecap_top
-vmid mid 0 {{vdd/2}}
-
+{circuit}
 * test mode from reset, one strobe, then the held output
 ibias vdda ibias_pin 10u
 vrst rst_source 0 pwl(0 0 50n 0 51n {{vdd}})
@@ -99,12 +61,7 @@ def main():
         run = bench.environment()
         netlist_text = open(run["netlist"]).read()
         diffusions = array_nets.diffusions_on(netlist_text, ISLAND)
-        top_text = (bench.ROOT / "cells" / "lifecap_top.spice").read_text()
-        cells = run["dir"] / "droop_cells.spice"
-        missing = bench.kit_cells(top_text, bench.defined_subcircuits(netlist_text))
-        cells.write_text(missing or "* no cells missing\n")
-        sequencer = bench.sequencer_view(run["dir"])
-        scan.write_clock(run["dir"], STOP_TIME)
+        cells, sequencer = tester.prepare(run, "droop", STOP_TIME)
         (run["dir"] / "droop.sp").write_text(deck_text(run, cells, sequencer, diffusions))
         output = bench.run_ngspice(run["dir"], "droop.sp")
     except (bench.BenchError, array_nets.NetlistError, OSError) as error:

@@ -4,7 +4,7 @@ as a command bench, so that the tester clock can be given to the sequencer as di
 import re
 import sys
 
-from lifecap import bench, scan
+from lifecap import bench, tester
 
 CLOCK_START = 19.5e-6
 WAKE_RISE = 20.49e-6
@@ -16,48 +16,10 @@ NO_FIGURE = "the first pair is off 0.3 V or misses its repeat"
 
 
 def deck_text(run, cells, sequencer):
-    top = bench.ROOT / "cells" / "lifecap_top.spice"
-    clock_source, clock_node, sequencer_cell = scan.clock_lines("digital")
     return f"""lifecap wake-up from power-down to the first CDS pair that agrees with its biased repeat, {run['corner']}
-.include {run['header']}
-.include {run['netlist']}
-.include {cells}
-.include {top}
-.include {sequencer}
-
-* bench supplies and references
-vdda vdda 0 {{vdd}}
-vccd vccd 0 {{vdd}}
-vref1_source vref1_bench 0 {{vref1}}
-rvref1 vref1_bench vref1 100
-vcm_source vcm_bench 0 {{vcm}}
-rvcm vcm_bench vcm 100
-
-* pad, esd and trace on every bench-fed pin
-cibias_pad ibias_pin 0 5p
-cvref1_pad vref1 0 5p
-cvcm_pad vcm 0 5p
-
-* tester pin
-rpin pin_out pin 1k
-cpin pin 0 20p
-
+{tester.circuit(run, cells, sequencer)}
 * The clock starts 0.5 us before reset is released. Under reset it reaches only the sequencer,
 * and its edges would double the run time of the power-down.
-{clock_source}
-* tester controls, 1 ns edges behind 50 ohm
-rrst rst_source rst_n 50
-rwake wake_source wake 50
-rtm tm_source tm 50
-rstrobe strobe_source strobe 50
-
-xsequencer {clock_node} rst_n wake tm strobe pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
-+ sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm valid frame busy
-+ {sequencer_cell}
-xtop vdda vccd 0 ibias_pin vref1 vcm pin_out pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
-+ sel10 sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm lifecap_top
-vmid mid 0 {{vdd/2}}
-
 * 20 us of power-down under reset, wake 10 ns before a clock edge (a wake on the edge races it),
 * test mode from 23.1 us (after the first pair), two strobes 1.5 us apart for the repeat of the
 * first pair
@@ -140,13 +102,7 @@ rusage time
 def main():
     try:
         run = bench.environment()
-        netlist_text = open(run["netlist"]).read()
-        top_text = (bench.ROOT / "cells" / "lifecap_top.spice").read_text()
-        cells = run["dir"] / "wakeup_cells.spice"
-        missing = bench.kit_cells(top_text, bench.defined_subcircuits(netlist_text))
-        cells.write_text(missing or "* no cells missing\n")
-        sequencer = bench.sequencer_view(run["dir"])
-        scan.write_clock(run["dir"], STOP_TIME, CLOCK_START)
+        cells, sequencer = tester.prepare(run, "wakeup", STOP_TIME, CLOCK_START)
         (run["dir"] / "wakeup.sp").write_text(deck_text(run, cells, sequencer))
         output = bench.run_ngspice(run["dir"], "wakeup.sp")
     except (bench.BenchError, OSError) as error:
