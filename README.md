@@ -119,13 +119,14 @@ took 331 to 337 s, so the 5 minute target is not met and stands in `signoff/pend
 |---|---|
 | `make scan` | field scan of the sixteen units on transistors with the extracted array and the sequencer in the loop, through `signoff sim signoff/lifecapmonitor.toml scan --corner $(CORNER) --samples 0`; prints each unit's set, true and read ΔCn/<C>, its error and the worst error (`CORNER=ss` or `ff` for the others) |
 | `make test` | the sequencer's self-checking testbench around the readout model and its reset test (RTL and gate-level netlist), and the Python tests of the measurement code |
-| `make` | builds the sequencer for co-simulation, the readout model's testbench, the gate-level sequencer and its SPICE view (yosys, sky130_fd_sc_hd) and the array's layout (build/gds/lifecap_array.gds) |
-| `make layout` | the array's layout from layout/lifecap_array.py (klayout.db) |
-| `make layout-plot` | redraws doc/plots/lifecap_array_layout.png from the built layout |
+| `make` | builds the sequencer for co-simulation, the readout model's testbench, the gate-level sequencer and its SPICE view (yosys, sky130_fd_sc_hd) and the layouts of the four drawn blocks (build/gds/) |
+| `make layout` | the layouts of the array, the OTA, the buffer and the bias block from their scripts in layout/ (klayout.db) |
+| `make layout-plot` | redraws the four blocks' pictures, doc/plots/*_layout.png, from the built layouts |
 | `make flow` | the sequencer through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast Liberty, 5 % derate), printing violations, slacks and areas |
 | `make sequencer`, `make sequencer-reset` | the sequencer's two testbenches alone |
 | `make plots` | redraws doc/plots/scan_waveform.png from a signoff scan at tt (needs matplotlib, installed on first use) |
-| `make datasheet` | doc/characteristics.rst and the datasheet's plots of per-unit error, noise spectrum and wake-up, from the output folders of a whole `signoff run` of both configurations |
+| `make datasheet` | doc/characteristics.rst and the datasheet's plots of per-unit error, noise spectrum and wake-up, from the output folders of a whole `signoff run` of every configuration |
+| `make ci-cpu` | doc/ci_cpu.rst, the ngspice CPU of every run of the last whole `signoff run` of each configuration, per testbench and per planted fault |
 | `make tolerance` | the scan at tt, ss and ff at its tolerance, at half of it and with an analog tester clock, printing the largest per-unit shift (about 25 minutes on 8 cores) |
 | `make mismatch` | 16 fixed-seed mismatch samples of the scan at tt, written to doc/mismatch.rst |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
@@ -152,12 +153,12 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: lifecap_array, lifecap_ota, lifecap_buffer, lifecap_bias, and lifecap_top, which joins them with the sequencer's output drivers |
-| layout/ | one klayout.db script a drawn block (lifecap_array, lifecap_bias, lifecap_ota), the layout module they share and the script that draws the array's picture |
+| layout/ | one klayout.db script a drawn block (lifecap_array, lifecap_ota, lifecap_buffer, lifecap_bias), the layout module they share (devices.py) and the script that draws their pictures |
 | rtl/ | lifecap_sequencer.sv and its yosys synthesis script |
 | model/ | the real-number readout model (lifecap_readout.sv) and its field-scan testbench |
 | flow/ | the sequencer's OpenROAD configuration, constraints and run script |
 | benches/ | ngspice testbenches of the sign-off rows, the sequencer's d_cosim wrapper, the crossing corners and the generator of the records of runs too long for CI |
-| lifecap/ | measurement code: unit editing, record reading, ΔCn/<C>; the command testbenches (scan, stage, model, droop, array charge, sequencer, sequencer reset, flow), the gate-level netlist's SPICE writer, the records of the model, the tolerance run and the plot and table generators |
+| lifecap/ | measurement code: unit editing, record reading, ΔCn/<C>; the command testbenches (scan, stage, model, droop, wake-up, array charge, sequencer, sequencer reset, flow) and the tester-side circuit that droop and wake-up share, the gate-level netlist's SPICE writer, the records of the model, the tolerance run, the CI CPU record and the plot and table generators |
 | tests/ | Python tests with their inputs in tests/cases, the sequencer's Icarus testbench and reset test, the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (lifecapmonitor of kind models, lifecap_array, lifecap_bias, lifecap_buffer and lifecap_ota of kind analog), the copied limits and the pending list |
 | doc/ | datasheet and its characteristics table, readout model, sequencer testbenches, design review table, design notes, crossings, mismatch, averaging and statistics records, plots |
