@@ -127,6 +127,9 @@ end
 * hold step: reset, then the selected bottom plate moves from vref1 to vcm with the top on sum
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 0
+* The trapezoidal rule stopped at the sample edge (timestep too small on vcm) at ff, 1.62 V, 85 C
+* on the drawn core; gear integrates the step there and at every other corner.
+option method=gear
 tran 0.5n 1.4u
 meas tran out_before find v(out) at=420n > /dev/null
 meas tran out_final find v(out) at=1.4u > /dev/null

@@ -17,3 +17,13 @@ few hertz and moves the DC level by 4 pV. With it the testbench runs at both cro
 it gives the same figures as before (87.21 deg in hold, 66.98 deg in reset, 7.16 MHz,
 ``signoff sim benches/crossings/monitor.toml ota_stability --corner tt,ff_1v62_hot,ss_rc_low_1v62_cold --samples 0``,
 extracted array).
+
+On the drawn core
+-----------------
+
+With the OTA, buffer and bias block extracted, the hold step stopped again at ff, 1.62 V, 85 C
+(the crossing ff_1v62_hot of ``make crossings`` and the corner of the row
+ota_phase_margin_ff_low_supply), at the sample edge, 362.5 ns, with "timestep too small" on vcm,
+and the schematic's run at ss stopped the same way on close_series. The testbench now integrates
+the step with gear. On the failing run's deck gear gave the same phase margins (85.9 and 68.4 deg,
+which the AC runs set) and 0 % overshoot, while a 0.1 ns maximum step stopped earlier, at 75 ns.
