@@ -128,8 +128,9 @@ end
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 0
 * The trapezoidal rule stopped at the sample edge (timestep too small on vcm) at ff, 1.62 V, 85 C
-* on the drawn core; gear integrates the step there and at every other corner.
-option method=gear
+* on the drawn core, and gear alone at ss with a slower mirror pole. Gear with a 10 uV vntol
+* integrates the step everywhere; 10 uV is 0.003 % of the 0.3 V step whose overshoot is read.
+option method=gear vntol=1e-5
 tran 0.5n 1.4u
 meas tran out_before find v(out) at=420n > /dev/null
 meas tran out_final find v(out) at=1.4u > /dev/null

@@ -27,3 +27,10 @@ ota_phase_margin_ff_low_supply), at the sample edge, 362.5 ns, with "timestep to
 and the schematic's run at ss stopped the same way on close_series. The testbench now integrates
 the step with gear. On the failing run's deck gear gave the same phase margins (85.9 and 68.4 deg,
 which the AC runs set) and 0 % overshoot, while a 0.1 ns maximum step stopped earlier, at 75 ns.
+
+In the first CI run of the drawn core, the planted fault mim_shield_on_mirror (reset margin 58.6
+deg at ss) stopped the gear step at ss too, on close_series, so the fault gave no figure and was
+not caught. On that deck gmin 1e-10, itl4 100, rshunt 1e12, a 1 kOhm loop resistor and a 1 MH loop
+inductor (which also moved the AC margins) did not help; vntol 1e-5, or abstol 1e-10 with chgtol
+1e-13, did, with 0.069 % overshoot. The step now runs with gear and vntol 1e-5, which also passes
+the ff, 1.62 V, 85 C deck (0 % overshoot, the same margins).
