@@ -183,7 +183,7 @@ sixteen units 32 µs.
      - 0
      - 1 in tick 15
 
-In field mode a rising wake releases pd, 4 ticks are counted for the bias to settle, the 32
+In field mode a rising wake releases pd, 6 ticks are counted for the bias to settle, the 32
 halves run (unit 0 at Vref1, unit 0 at Vcm, unit 1 and so on), one idle tick follows with hold
 still asserted, and the monitor powers down. In test mode each strobe runs the next half, after which the
 output is held with valid high until the next strobe. Strobes are taken only while valid is high

@@ -41,9 +41,10 @@ Open items also stand in ``signoff/pending``.
        3 us, and field mode has no steady-state repeat to compare with.
      - serious
      - The figure ends at the first CDS pair within 60 uV of its repeat. The wake count was
-       8 ticks and is now 4, which the wake-up testbench shows with at least half of that
-       window to spare at every corner and crossing. The repeat is a biased test-mode
-       run later in the same transient.
+       8 ticks and is now 6: the wake-up testbench shows 4 ticks with half of that window to
+       spare at every corner and crossing, but with 4 ticks unit 0, the first pair after the
+       wake, read 0.036 % at ss in a mismatch sample (doc/notes/wake-count.rst). The repeat is
+       a biased test-mode run later in the same transient.
      - wakeup row at every corner.
    * - 4
      - In hold the OTA has only capacitive feedback, so the operating point of an AC or noise run

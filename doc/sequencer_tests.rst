@@ -32,7 +32,7 @@ cycle of the cases below. The invariants below are checked in every cycle after 
    * - reset: power-down at rest
      - rst_n gives pd and the resting phases 1 ns after its fall, with no unknown output.
    * - field scan
-     - pd is released 3 cycles after wake, the wake count lasts 4 ticks, the 32 halves run in
+     - pd is released 3 cycles after wake, the wake count lasts 6 ticks, the 32 halves run in
        order (unit 0 Vref1, unit 0 Vcm, unit 1 ...) with valid in tick 15 only and frame on
        half 0, one idle tick with hold open precedes pd, and a wake held high starts no second
        scan. The scan is written as a tester record.

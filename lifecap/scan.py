@@ -20,7 +20,7 @@ TICK = 62.5e-9
 HALVES = 32
 RESET_RELEASE = 50e-9
 WAKE_RISE = 150e-9
-WAKE_TICKS = 4
+WAKE_TICKS = 6
 # 2 sync + the wake count + 32 halves of 16 ticks + 1 idle tick, and some margin
 STOP_TIME = WAKE_RISE + (2 + WAKE_TICKS + HALVES * 16 + 1 + 4) * TICK
 SAMPLE_LEAD = 2e-9

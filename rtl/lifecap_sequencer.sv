@@ -28,7 +28,7 @@ module lifecap_sequencer (
     HELD
   } state_t;
 
-  localparam logic [3:0] WAKE_END = 4'd3;
+  localparam logic [3:0] WAKE_END = 4'd5;
   localparam logic [3:0] HALF_END = 4'd15;
 
   // input synchronisers

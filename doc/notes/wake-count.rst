@@ -36,9 +36,41 @@ with an analog tester clock, on the schematic OTA, buffer and bias block and the
      - 0.1 to 4.8 uV
      - 2.3758 to 2.3761
 
-The miss grows from a few microvolts to about 0.1 mV between 4 and 3 ticks, so 4 ticks is the
-shortest count with half of the window to spare, and it is the one chosen (WAKE_END = 3 in
-rtl/lifecap_sequencer.sv). The sequencer testbench counts 4 ticks, the scan's stop time and the
+The miss grows from a few microvolts to about 0.1 mV between 4 and 3 ticks, so 4 ticks was the
+shortest count with half of the window to spare. On the drawn core with the digital tester clock
+the wake-up testbench read 6 uV at ss, and 0.1 to 8.3 uV at the five crossings of ``make
+crossings``.
+
+Too short for a mismatch sample
+-------------------------------
+
+The first CI run with 4 ticks (commit 65e390c) failed the unit_error row: in the second mismatch
+sample at ss, unit 0, whose pair is the first after the wake, read +0.0358 % against the 0.02 %
+limit, while every other unit of that scan read within 0.0078 %. The wake-up testbench runs
+without mismatch, and the cliff between 3 and 4 ticks lies a tick later in that sample. The scan
+at ss with two mismatch samples was rerun with the count at 6 and at 8 ticks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake count
+     - ss, nominal
+     - ss, sample 1
+     - ss, sample 2
+   * - 4 ticks (CI run)
+     -
+     -
+     - 0.0358 %, unit 0
+   * - 6 ticks
+     - 0.0026 %
+     - 0.0055 %
+     - 0.0078 %
+   * - 8 ticks
+     - 0.0025 %
+     - 0.0054 %
+     - 0.0078 %
+
+So the count is 6 ticks (WAKE_END = 5 in rtl/lifecap_sequencer.sv), two ticks past the cliff that
+the wake-up testbench shows. The sequencer testbench counts 6 ticks, the scan's stop time and the
 waveform plot follow the count, and the readout model takes its timing from the sequencer itself.
-On the drawn core with the digital tester clock the wake-up testbench read 6 uV at ss. The wake-up
-figures of every corner are in the README, with the run that made them.
+The wake-up figures of every corner are in the README, with the run that made them.

@@ -4,7 +4,7 @@ module lifecap_sequencer_tb;
 
   localparam real HALF_PERIOD = 31.25;
   localparam int CYCLE_LIMIT = 20000;
-  localparam int WAKE_TICKS = 4;
+  localparam int WAKE_TICKS = 6;
 
   // the per-unit error row, 0.02 % of the 0.3 V step
   localparam real HELD_TOLERANCE_V = 60e-6;
