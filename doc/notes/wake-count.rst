@@ -63,12 +63,12 @@ at ss with two mismatch samples was rerun with the count at 6 and at 8 ticks:
      - 0.0358 %, unit 0
    * - 6 ticks
      - 0.0026 %
-     - 0.0055 %
      - 0.0078 %
+     - 0.0055 %
    * - 8 ticks
      - 0.0025 %
-     - 0.0054 %
      - 0.0078 %
+     - 0.0054 %
 
 So the count is 6 ticks (WAKE_END = 5 in rtl/lifecap_sequencer.sv), two ticks past the cliff that
 the wake-up testbench shows. The sequencer testbench counts 6 ticks, the scan's stop time and the
