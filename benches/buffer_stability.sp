@@ -1,4 +1,5 @@
 lifecap_buffer stability and settling into the tester pin
+.options klu
 
 vsup vdda 0 {vdd}
 vpd pd 0 0

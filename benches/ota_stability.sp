@@ -1,4 +1,5 @@
 lifecap_ota loop stability in the hold and reset configurations
+.options klu
 
 * supplies, references and bench bias
 vsup vdda 0 {vdd}

@@ -119,7 +119,7 @@ def deck_text(run, cells, units):
 * On the extracted array the trapezoidal rule scattered the units by 0.1 fC, and gear at reltol
 * 1e-4 by 0.01 fC, two thirds of the row. At 2e-5 no unit moves by more than 0.003 fC against a
 * run at half that tolerance.
-.options method=gear reltol=2e-5
+.options method=gear reltol=2e-5 klu
 .include {run['netlist']}
 .include {cells}
 

@@ -109,7 +109,8 @@ def deck_text(corner, header, netlist, sequencer, top, units, tolerance, clock, 
     unit_prints = "\n".join(f"print {capacitance.probe(instance)}" for instance in printed)
     return f"""lifecap field scan at {corner}
 .include {header}
-.options {options}
+* KLU takes about a quarter off the CPU of the default solver and gives the same Vn
+.options {options} klu
 .include {netlist}
 .include {top}
 .include {sequencer}

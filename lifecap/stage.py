@@ -137,7 +137,7 @@ def transient_deck(run, cells, units, feedback, options):
     prints = "\n".join(f"print {capacitance.probe(instance, 'xarray')}" for instance in (units[UNIT].instance, feedback))
     return f"""lifecap stage block run, one unit through a vref1 and a vcm half, at {run['corner']}
 .include {run['header']}
-.options {options}
+.options {options} klu
 .include {cells}
 
 {supplies()}

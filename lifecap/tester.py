@@ -21,6 +21,7 @@ def circuit(run, cells, sequencer, options=""):
     top = bench.ROOT / "cells" / "lifecap_top.spice"
     clock_source, clock_node, sequencer_cell = scan.clock_lines("digital")
     return f""".include {run['header']}
+.options klu
 {options}.include {run['netlist']}
 .include {cells}
 .include {top}

@@ -86,3 +86,12 @@ alone took 490 s and 542 s against 607 s, moving no unit by more than 0.003 fC. 
 ``signoff sim signoff/lifecap_array.toml array_charge --corner ss`` on commit 7069df4 with the
 change uncommitted, and the same on a copy with reltol 1e-5; the tt runs were plain ngspice runs of copies of
 the tt deck.
+
+KLU
+---
+
+The charge testbench now runs on ngspice's KLU solver. At ss, the worst corner, it took 229 s of
+CPU against 510 s on the default solver in the first CI run of the drawn core, and read 0.000138 %
+against 0.000326 %. Against a KLU run at half the tolerance (reltol 1e-5, 283 s, 0.000436 %) no
+unit moved by more than 0.00039 % of its charge, and against the default solver by no more than
+0.00032 %, within the scatter recorded above and a tenth of the row's 0.005 %.

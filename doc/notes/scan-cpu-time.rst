@@ -172,3 +172,20 @@ line reaches the gating of all sixteen tiles. The kit gating cells in the tiles 
 the drivers in lifecap_top (166) are about three quarters of the devices, so by device count they
 carry about three quarters of the load time of every iteration, idle tiles included. This was
 estimated from the netlist and not measured by removing them.
+
+The drawn core and KLU
+----------------------
+
+With the OTA, the buffer and the bias block drawn, their extracted netlists carry every finger as a
+device of its own (271 transistors against 56 in the schematics), and in the first CI run of the
+drawn core the fifteen scans took 543 to 695 s each with eight simulations on the machine. Joining
+parallel fingers into one kit device with nf was tried on a copy of the tt deck and refused by
+ngspice, because the kit's model bin follows the joined device's total width (a negative Dsub in
+the buffer's tail device), so it was dropped.
+
+The scan had run on ngspice's default sparse solver. With ``.options klu`` the same ff scan of the
+drawn core took 263 s of analysis time against 347 s, over the same 28,115 time points, and no
+unit's Vn moved by more than 1 nV (the record's last digit). The first 4 us of the tt scan took
+23.9 s with KLU, 42.7 s with ``.options sparse`` and 47.2 s with neither. The scan, the stage, the
+droop and wake-up testbenches, the OTA and buffer stability testbenches and the array's charge
+testbench now run on KLU; the noise testbench keeps the sparse solver, which .noise needs.
