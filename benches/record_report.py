@@ -134,7 +134,7 @@ def mismatch(samples):
         f"     - {sigma:.5f} %",
         "   * - array netlist, as the scan reports it",
         f"     - {settings['array']}",
-        "   * - netlist, as the sign-off command names the run (OTA, buffer and bias are schematics)",
+        "   * - netlist, as the sign-off command names the run",
         f"     - {', '.join(netlists)}",
         "   * - simulator options of the scan",
         f"     - {settings['options']}, {settings['clock']} tester clock",

@@ -194,7 +194,7 @@ The sequencer was placed and routed by the stock OpenROAD flow (``make flow``, f
 sky130_fd_sc_hd at 16 MHz, timed at the kit's slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
 -40 C) Liberty with a 5 % derate on cells and nets and 12.5 ns input and output budgets. In the
 sign-off run named under Electrical characteristics it had no routing, antenna, placement, slew,
-capacitance or fanout violation, a worst setup slack of 47.29 ns (slow corner) and a worst hold
+capacitance or fanout violation, a worst setup slack of 47.28 ns (slow corner) and a worst hold
 slack of 0.106 ns (fast corner, against a flow hold margin of 0.1 ns).
 
 Reading a record
@@ -281,7 +281,7 @@ Area
      - 40,799 um2
      - sum of the four, before a top level is drawn
    * - lifecap_sequencer
-     - 6,681 um2 core (7,460 um2 die, 2,972 um2 of standard cells, 330 cells with taps and
+     - 6,314 um2 core (7,123 um2 die, 2,900 um2 of standard cells, 325 cells with taps and
        timing buffers)
      - routed by the flow (flow.core_area_um2, flow.die_area_um2, flow.cell_area_um2)
 
@@ -305,7 +305,7 @@ Error budget
 
 Each term of the per-unit error budget ("lifecapmonitor architecture", section Budgets) is set
 beside the figure that measures it. The block figures are printed by the model testbench at each
-corner of the same sign-off run, on the extracted array. A 0.3 V step and a unit 0.5 % off the
+corner of the same sign-off run, on the extracted core. A 0.3 V step and a unit 0.5 % off the
 mean convert each term to microvolts at the pin.
 
 .. list-table::
@@ -317,36 +317,41 @@ mean convert each term to microvolts at the pin.
      - Where it comes from
    * - finite gain
      - 1 uV
-     - A = 7,730 to 9,031, so 0.5 % in Cn moves the loop factor by at most 0.2 uV
+     - A = 8,961 to 10,580, so 0.5 % in Cn moves the loop factor by at most 0.2 uV
      - OTA in its loop, model testbench (carried by the model)
    * - additive term K
      - 2 mV, 11 uV equivalent
-     - K = 1.09 to 1.45 mV, 5.5 to 7.3 uV equivalent
+     - K = 1.13 to 1.46 mV, 5.7 to 7.3 uV equivalent
      - stage block runs at both reference levels (carried by the model; row stage_additive_term)
    * - settling
      - 5 uV
-     - tau = 20.6 to 29.3 ns over the 437.5 ns of ticks 9 to 15, at most 0.1 uV
+     - tau = 26.5 to 48.5 ns over the 437.5 ns of ticks 9 to 15: for one pole, a residue of at
+       most 36 uV of the 0.3 V step (ss), common to the units, of which 0.5 %, 0.2 uV, differs
+       for a unit 0.5 % off
      - hold step of the stage (carried by the model)
    * - coupling spread between tiles
      - 10 uV
-     - 1.2 to 2.1 uV (0.00041 to 0.00071 % of charge per unit)
+     - 0.4 to 0.8 uV (0.00014 to 0.00025 % of charge per unit)
      - the array's own charge row on the extracted array
    * - switching asymmetry, coupling and all other unmodelled terms
      - 25 uV
-     - 0.77 to 2.21 uV
-     - the model's residue against the transistor scan
+     - 1.6 to 3.9 uV
+     - the worst |Vn_model - Vn_transistors| over the units (row model_vn_agreement), which
+       holds every term that the model does not carry
    * - simulator tolerance
      - 5 uV
-     - 3.61 uV
-     - ``make tolerance`` at commit fffe746 (doc/notes/scan-tolerance.rst)
+     - 3.67 uV at half the tolerance, 4.45 uV with an analog tester clock
+     - ``make tolerance`` at commit 514a8ce on the extracted core (doc/notes/scan-tolerance.rst)
    * - per-unit error, one CDS pair
      - 60 uV (0.02 %)
-     - 7.2 to 9.0 uV without mismatch, up to 23 uV with transistor and MIM mismatch
+     - 7.3 to 9.0 uV without mismatch, up to 33 uV with transistor and MIM mismatch
      - scan on transistors, rows function_corners and unit_error
 
-The readout model agrees with the transistors within 0.00026 % at tt, 0.00050 % at ss and
-0.00075 % at ff (row model_agreement, limit 0.01 %). Most of the transistors' 0.0024 to 0.0030 %
-without mismatch is the term K, which the model carries.
+The readout model agrees with the transistors within 0.00027 % at tt, 0.00060 % at ss and
+0.00077 % at ff on the ratio (row model_agreement, limit 0.01 %), and within 1.6, 2.0 and 3.9 uV
+on Vn itself (row model_vn_agreement, limit 30 uV). The ratio cancels every term common to the
+units, so only the Vn figure bounds what the model leaves out. Most of the transistors' 0.0024 to
+0.0030 % without mismatch is the term K, which the model carries.
 
 Curves
 ------
@@ -365,7 +370,7 @@ Curves
 .. figure:: plots/wakeup.png
 
    Wake-up after 20 us of power-down at tt, 1.8 V, 27 C, with 5 pF on the ibias pin, from the
-   wake-up testbench of the same run (generated file). The first CDS pair ends 2.63 us after the
+   wake-up testbench of the same run (generated file). The first CDS pair ends 2.51 us after the
    rising wake.
 
 .. figure:: plots/repeatability.png

@@ -350,8 +350,10 @@ on eight cores and on two.
        one configuration at a time on every core; every long time-out leaves room for a slower
        machine; every testbench prints its ngspice CPU, tabulated by ``make ci-cpu``; .ci/run
        prints its CPU beside its wall time.
-     - The two CI runs in the README, and doc/notes/ci-time.rst. CI's CPU stays in
-       signoff/pending with its figure and the attempts.
+     - The CI runs in the README and doc/notes/ci-time.rst: commit 514a8ce passed on 8 cores
+       in 1368 s and 140 CPU-minutes and under ``taskset -c 0,1`` in 104 min and 200
+       CPU-minutes with other runs beside it. CI's CPU on two cores and the scan's CPU stay in
+       signoff/pending with their figures and the attempts.
 
 Cases found while drawing the core
 ----------------------------------

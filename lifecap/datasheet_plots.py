@@ -120,7 +120,7 @@ def plot_wakeup(pyplot, spec_dir, path):
     analog.set_ylim(0.75, 1.45)
     analog.legend(fontsize=7, loc="upper right")
     analog.grid(alpha=0.3)
-    analog.set_title("Wake-up from 20 us of power-down, tt, 1.8 V, 27 C, extracted array", fontsize=9)
+    analog.set_title("Wake-up from 20 us of power-down, tt, 1.8 V, 27 C, extracted core", fontsize=9)
     bias.plot(micro, ibias, label="ibias pin (5 pF pad)")
     bias.plot(micro, ota_bias, label="OTA bias gate")
     bias.set_ylabel("V")

@@ -189,3 +189,12 @@ unit's Vn moved by more than 1 nV (the record's last digit). The first 4 us of t
 23.9 s with KLU, 42.7 s with ``.options sparse`` and 47.2 s with neither. The scan, the stage, the
 droop and wake-up testbenches, the OTA and buffer stability testbenches and the array's charge
 testbench now run on KLU; the noise testbench keeps the sparse solver, which .noise needs.
+
+In the CI run of commit 514a8ce on eight cores (KLU, the drawn core, the 6-tick wake count) the
+fifteen scans took 242 to 320 s each with the machine full: the nominal tt, ss and ff scans 309,
+320 and 304 s, twelve of the fifteen within the 5 minute target. In the run of the same commit on
+two cores, with other simulations on the other six cores, the same scans took 318 to 501 s for the
+same time points, and the chosen runs of ``make tolerance`` beside that run took 410 to 488 s
+(doc/notes/scan-tolerance.rst). The CPU time of the same run moves by more than the distance to
+the target with what else the machine runs, so the target is not shown at every corner and stays
+in signoff/pending.

@@ -27,8 +27,86 @@ dCn/<C> against the chosen run. The settings are kept in the ``TOLERANCES`` tabl
 The half run covers the tolerance and the analog run covers the digital clock with its
 breakpoints, the only other setting that saves time. The runs are kept in build/tolerance.
 
-Record
-------
+Record on the extracted core
+----------------------------
+
+``make tolerance`` ran at commit 514a8ce, with the array, the OTA, the buffer and the bias block
+extracted (capacitance only) and the scan on ngspice's KLU solver, in a clean clone pinned to six
+cores (``taskset -c 2-7``) while CI ran under ``taskset -c 0,1`` on the other two, so the CPU times
+are those of a loaded machine. The chosen runs gave the same worst errors as the CI run of that
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 14 12 18
+
+   * - Corner
+     - Run
+     - CPU
+     - Time points
+     - Worst error
+     - Largest shift of Vn against chosen
+   * - tt
+     - chosen
+     - 424 s
+     - 28,990
+     - 0.0024 %
+     - 
+   * - tt
+     - half
+     - 706 s
+     - 49,562
+     - 0.0024 %
+     - 1.34 uV (unit 1)
+   * - tt
+     - analog_clock
+     - 1030 s
+     - 96,127
+     - 0.0024 %
+     - 1.68 uV (unit 1)
+   * - ss
+     - chosen
+     - 488 s
+     - 29,704
+     - 0.0026 %
+     - 
+   * - ss
+     - half
+     - 717 s
+     - 50,534
+     - 0.0024 %
+     - 1.08 uV (unit 8)
+   * - ss
+     - analog_clock
+     - 1049 s
+     - 95,319
+     - 0.0025 %
+     - 0.98 uV (unit 11)
+   * - ff
+     - chosen
+     - 410 s
+     - 27,892
+     - 0.0030 %
+     - 
+   * - ff
+     - half
+     - 673 s
+     - 48,848
+     - 0.0029 %
+     - 3.67 uV (unit 2)
+   * - ff
+     - analog_clock
+     - 1033 s
+     - 95,137
+     - 0.0028 %
+     - 4.45 uV (unit 7)
+
+The largest shift at half the tolerance is 3.67 uV (ff, unit 2) and the analog tester clock moves
+no unit by more than 4.45 uV (ff, unit 7), so the simulator's share is within 5 uV at every corner
+on the extracted core, with KLU.
+
+Earlier record on the drawn array
+---------------------------------
 
 ``make tolerance`` ran at commit fffe746 (the drawn array with the small top-plate switch,
 extracted, capacitance only): three waves of ``signoff sim signoff/lifecapmonitor.toml scan

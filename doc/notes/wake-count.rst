@@ -74,3 +74,8 @@ So the count is 6 ticks (WAKE_END = 5 in rtl/lifecap_sequencer.sv), two ticks pa
 the wake-up testbench shows. The sequencer testbench counts 6 ticks, the scan's stop time and the
 waveform plot follow the count, and the readout model takes its timing from the sequencer itself.
 The wake-up figures of every corner are in the README, with the run that made them.
+
+With 6 ticks, on the drawn core with the digital tester clock and KLU, the first pair missed its
+repeat by 0, 5.1 and 0.8 uV at tt, ss and ff in the CI run of commit 514a8ce (wakeup_us 2.51081 at
+each), and by 0.1 to 7.0 uV at the five crossings of ``make crossings`` on the same commit
+(doc/crossings.rst), so half of the 60 uV window is to spare everywhere that was run.

@@ -23,95 +23,110 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 
 ## Results
 
-Every figure below is from one run, `.ci/run` on a clean clone of commit 56ef1a8, started with
-an empty HOME and a bare system PATH. Later commits change documents and signoff/pending, and
-two commits after the run move shared code without changing a testbench's deck or figure: the
-model testbench's scan deck prints the feedback unit through the scan's own deck writer (the deck
-written for tt is the run's, line for line), the readout model's testbench is compiled by the
-project's Icarus helper, the two sequencer testbenches share its run-folder code, and the
-three Icarus testbench tops connect the sequencer and the model by name (`.*`). After them
-`make test` passed, the planted logic fault still failed the sequencer testbench (12 failures),
-and the stage testbench at tt printed K = 1.2533 mV, as in the run; CI was not rerun on them.
-In that run `signoff run` ended SIGNOFF PASS for both configurations, lifecapmonitor and lifecap_array,
-with every planted fault caught, and the run exited 0. It took 32 min 15 s on 8 cores (1935 s), over the 30 minute budget, which stands in `signoff/pending`. In every testbench that
-contains the array, the array is its extracted layout (capacitance only) and the OTA, buffer and
-bias block are schematics with junction areas and estimated wire loads; signoff names such a run
-"on the schematic". buffer_phase_margin has no array and is schematic only. The corners are tt
-(1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 85 C). The noise rows are .noise estimates at
-85 C. The datasheet's characteristics table (doc/characteristics.rst) is generated from the same
-run and gives min, typical and max for every row.
+Every figure in the table is from one run, `.ci/run` on a clean clone of commit 514a8ce on 8
+cores, started with an empty HOME and a bare system PATH. In that run `signoff run` ended SIGNOFF
+PASS for all five configurations (lifecapmonitor, lifecap_array, lifecap_ota, lifecap_buffer and
+lifecap_bias), every planted fault was caught, and the run exited 0. Later commits change only
+documents, signoff/pending and two generated texts (a line of the mismatch record, the wake-up
+plot's title). In every testbench the array,
+the OTA, the buffer and the bias block are their extracted layouts (capacitance only), and
+lifecap_top keeps estimated loads only for the wires between the blocks: the "extracted core" of
+the Source column. signoff itself labels the noise and power rows "met on the schematic",
+because the noise testbench adds its own kT/C check capacitor and the power testbench runs the
+sequencer's kit cells from the kit's schematic netlists. The corners are tt (1.8 V, 27 C), ss
+(1.62 V, −40 C) and ff (1.98 V, 85 C); the noise rows are .noise estimates at 85 C. The
+datasheet's characteristics table (doc/characteristics.rst) is generated from the same run.
 
-| Row | Limit | Worst | At | Range over the run | Bench | Source |
-|---|---|---|---|---|---|---|
-| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0024 % | tt | | scan | extracted array |
-| function_corners | ≤ 0.02 % | 0.0030 % | ff | 0.0024 to 0.0030 % | scan | extracted array |
-| unit_error, transistor and MIM mismatch, 4 samples a corner | ≤ 0.02 % | 0.0077 % | ss, sample 4 | 0.0023 to 0.0077 % | scan | extracted array |
-| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0024 % | ss | | scan | extracted array |
-| model_agreement, model against transistors | ≤ 0.01 % | 0.00075 % | ff | 0.00026 to 0.00075 % (residue 0.77 to 2.21 µV) | model | model and extracted array |
-| stage_additive_term K, project row | ≤ 2 mV | 1.45 mV | ff | 1.09 to 1.45 mV | stage | extracted array |
-| noise per CDS result | ≤ 250 µVrms | 205 µV | ff | 178 to 205 µV | noise | extracted array |
-| noise_sampled_unit, project row | ≥ 40 µV | 58.7 µV | ss | 58.7 to 68.3 µV | noise | extracted array |
-| noise_high_level, project row | ≤ 10 mV | 0.046 mV | ss | 0.033 to 0.046 mV | noise | extracted array |
-| wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.63 µs | ff | 2.6259 µs at every corner | wakeup | extracted array |
-| droop, held output over 20 µs | ≤ 100 µV | 10 µV | ff | | droop | extracted array |
-| pd_current, vdda, bench bias off | ≤ 500 nA | 5.3 nA | ff | | power | extracted array |
-| active_current, sequencer as kit-cell transistors counted | ≤ 1.0 mA | 0.382 mA | tt | sequencer's share 0.0100 mA | power | extracted array |
-| ota_phase_margin, hold | ≥ 60° | 84.9° | ff | 84.9 to 95.0° | ota_stability | extracted array |
-| ota_reset_phase_margin (β = 1), project row | ≥ 60° | 66.8° | tt | 66.8 to 68.1° | ota_stability | extracted array |
-| ota_phase_margin_ff_low_supply, project row (ff, 1.62 V, 85 C) | ≥ 60° | 86.2° | ff, 1.62 V | | ota_stability | extracted array |
-| buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 72.9° | ff | 72.9 to 90.9° | buffer_stability | schematic |
-| sequencer_bench, failures | 0 | 0 | | 16 cases | sequencer | RTL and model |
-| sequencer_reset, unknown outputs | 0 | 0 | | RTL 0, gate-level netlist 0 | sequencer_reset | RTL and netlist |
-| flow_violations | 0 | 0 | | | flow | routed sequencer |
-| setup_slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 47.29 ns | slow | 47.29 to 49.00 ns | flow | routed sequencer |
-| hold_slack | ≥ 0 ns | 0.106 ns | fast | 0.106 to 0.592 ns | flow | routed sequencer |
-| array_charge_match, the array alone (signoff/lifecap_array.toml) | ≤ 0.005 % | 0.00071 % | ss | 0.00041 to 0.00071 % | array_charge | extracted array |
-| lifecap_array DRC (KLayout deck and Magic), LVS | 0 errors, match | 0, match | | | | drawn |
-| lifecap_array.area_um2 | reported | 30,524 µm² | | | | drawn |
-| sequencer core area | reported | 6,681 µm² | | die 7,460 µm², cells 2,972 µm² | flow | routed |
+The Before column is the run that closed the specification, `.ci/run` on a clean clone of commit
+56ef1a8, in which only the array was drawn and the OTA, buffer and bias were schematics with
+estimated loads.
 
-The planted faults were caught: bias_pulldown_on_pin by the wakeup row at every corner,
-top_plate_full_met4 (a metal 4 strap over every top plate, drawn in the layout script) by
-stage_additive_term, sample_ends_with_reset by sequencer_bench, and top_strap_beside_out by
-array_charge_match. The model's fault is a slip in the layout script, because a hold gate drawn
-too wide, tried first, moved K by only 5 µV (doc/readout_model.rst). Since that run the model's
-fault is bottom_strap_under_sum (a metal 4 strap on every bottom tab under the summing bus),
-because the old one was caught through metal 4 over the capm, which Magic extracts as coupling to
-the bottom plate while the capm plate takes that field in silicon. With the new fault the stage
-testbench read K = 2.47, 2.20 and 2.82 mV at tt, ss and ff, against 1.26, 1.12 and 1.46 mV
-without it (Readout model, section Planted fault). CI was not rerun on it. The OTA's layout fault
-mim_shield_on_mirror (a met2 plate under the load MIM joined to the mirror line) took the reset
-phase margin to 59.1, 58.6 and 59.9° at tt, ss and ff in a run of the ota_stability testbench,
-outside CI (Layout fault for the OTA's reset phase margin).
+| Row | Limit | Worst | At | Range over the run | Before (56ef1a8) | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| function_typical, worst per-unit ΔCn/<C> error | ≤ 0.02 % | 0.0024 % | tt | | 0.0024 % | scan | extracted core |
+| function_corners | ≤ 0.02 % | 0.0030 % | ff | 0.0024 to 0.0030 % | 0.0030 % | scan | extracted core |
+| unit_error, transistor and MIM mismatch, 4 samples a corner | ≤ 0.02 % | 0.0110 % | ss, sample 4 | 0.0032 to 0.0110 % | 0.0077 % | scan | extracted core |
+| unit_error_slow_cold (stretch) | ≤ 0.01 % | 0.0026 % | ss | | 0.0024 % | scan | extracted core |
+| model_agreement, model against transistors on the ratio | ≤ 0.01 % | 0.00077 % | ff | 0.00027 to 0.00077 % | 0.00075 % | model | model and extracted core |
+| model_vn_agreement, model against transistors on Vn, project row | ≤ 30 µV | 3.92 µV | ff | 1.63 to 3.92 µV | new row | model | model and extracted core |
+| stage_additive_term K, project row | ≤ 2 mV | 1.46 mV | ff | 1.13 to 1.46 mV | 1.45 mV | stage | extracted core |
+| noise per CDS result, also a [[goal]] at 200 µV | ≤ 250 µVrms | 195.9 µV | ff | 176.7 to 195.9 µV | 204.5 µV (about 211 µV at physical kT/C) | noise | extracted core |
+| noise_sampled_unit, project row | ≥ 40 µV | 66.3 µV | ss | 66.3 to 74.9 µV | 58.7 µV (then through the switch model) | noise | extracted core |
+| noise_high_level, project row | ≤ 10 mV | 0.044 mV | ss | 0.029 to 0.044 mV | 0.046 mV | noise | extracted core |
+| wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.51 µs | every corner | first pair 0 to 5.1 µV off its repeat | 2.63 µs (0.4 to 2.4 µV) | wakeup | extracted core |
+| droop, held output over 20 µs | ≤ 100 µV | 9 µV | ff | | 10 µV | droop | extracted core |
+| pd_current, vdda, bench bias off | ≤ 500 nA | 7.5 nA | ff | | 5.3 nA | power | extracted core |
+| active_current, sequencer as kit-cell transistors counted | ≤ 1.0 mA | 0.391 mA | tt | sequencer's share 0.0100 mA | 0.382 mA | power | extracted core |
+| ota_phase_margin, hold | ≥ 60° | 84.6° | ff | 84.6 to 93.6° | 84.9° | ota_stability | extracted core |
+| ota_reset_phase_margin (β = 1), project row | ≥ 60° | 68.5° | tt | 68.5 to 69.3° | 66.8° | ota_stability | extracted core |
+| ota_phase_margin_ff_low_supply, project row (ff, 1.62 V, 85 C) | ≥ 60° | 85.9° | ff, 1.62 V | | 86.2° | ota_stability | extracted core |
+| buffer_phase_margin, 1 kΩ and 20 pF | ≥ 60° | 71.1° | ff | 71.1 to 89.4° | 72.9° (schematic) | buffer_stability | extracted buffer and bias |
+| sequencer_bench, failures | 0 | 0 | | 16 cases | 0 | sequencer | RTL and model |
+| sequencer_reset, unknown outputs | 0 | 0 | | RTL 0, gate-level netlist 0 | 0 | sequencer_reset | RTL and netlist |
+| flow_violations | 0 | 0 | | | 0 | flow | routed sequencer |
+| setup_slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 47.28 ns | slow | 47.28 to 49.00 ns | 47.29 ns | flow | routed sequencer |
+| hold_slack | ≥ 0 ns | 0.106 ns | fast | 0.106 to 0.593 ns | 0.106 ns | flow | routed sequencer |
+| array_charge_match, the array alone (signoff/lifecap_array.toml) | ≤ 0.005 % | 0.00025 % | ff | 0.00014 to 0.00025 % | 0.00071 % | array_charge | extracted array |
+| ota_dc_gain, the OTA alone at out 0.9 and 1.2 V (signoff/lifecap_ota.toml) | ≥ 63.5 dB | 75.9 dB | ss | 75.9 to 79.4 dB | new row | ota_gain | extracted OTA |
+| buffer_settling_time to 10 µV at the tester pin (signoff/lifecap_buffer.toml) | ≤ 400 ns | 298.9 ns | ss | 295.5 to 298.9 ns | new row | buffer_settling | extracted buffer |
+| bias_current_error, outputs against the bench current (signoff/lifecap_bias.toml) | ≤ 10 % | 0.18 % | ff | 0.03 to 0.18 % | new row | bias_currents | extracted bias |
+| DRC (KLayout deck and Magic), LVS of the four drawn blocks | 0 errors, match | 0, match | | | array only | | drawn |
+| area: array, OTA, buffer, bias | reported | 30,524, 5,388, 3,603, 1,284 µm² | | analog core 40,799 µm² | array 30,524 µm² | | drawn |
+| sequencer core area | reported | 6,314 µm² | | die 7,123 µm², cells 2,900 µm², 325 cells | 6,681 µm² | flow | routed |
+
+Rows that moved the wrong way, and why, as far as was run: unit_error's worst mismatch sample
+rose from 0.0077 to 0.0110 % (ss sample 4, unit 15). The mismatch draws follow the netlist's
+device list, and the drawn core has 271 transistors in place of 56, so the samples are other
+arrays than before; the same sample read 0.0108 % in the first run of the drawn core with a
+4-tick wake count, so the wake count is not the cause. An earlier spread of this kind at ss was
+traced to the tiles' own mismatch (doc/notes/unit-top-switch-spread.rst); this one was not traced
+further. On the extracted blocks buffer_phase_margin lost 1.8° and the hold phase margin 0.3°,
+pd_current rose by 2.2 nA and the active current by 0.009 mA, and unit_error_slow_cold moved from
+0.0024 to 0.0026 %; their causes within the drawn blocks were not traced. Each still meets its
+limit with the margin in the table.
+
+The planted faults were caught in that run: bias_pulldown_on_pin (a pull-down on the bias pin,
+drawn in the bias block's layout and netlist) by the wakeup row at every corner,
+bottom_strap_under_sum (a metal 4 strap on every bottom tab under the summing bus) by
+stage_additive_term, mim_shield_on_mirror (a metal 2 plate under the OTA's load MIM joined to the
+mirror line) by ota_reset_phase_margin, sample_ends_with_reset by sequencer_bench, and
+top_strap_beside_out by array_charge_match. The model with a charge term removed fails
+model_vn_agreement (tests/test_model_vn_row.py: 1256 µV without the hold charge, 64.4 µV with an
+ideal amplifier, against 1.79 µV for the whole model, on the records of a model run at tt of
+commit 1b1062e kept in tests/cases).
+
+CI time and CPU: the run of commit 514a8ce took 1368 s (22 min 48 s) on 8 cores and 8,435 s of
+CPU (140 CPU-minutes, as `.ci/run` prints it; `/usr/bin/time` gave 8,357 s user and 78 s
+system). Under `taskset -c 0,1` on a clean clone of the same commit, started while
+crossings and tolerance runs of that commit used the other six cores, every configuration ended
+SIGNOFF PASS in 6255 s (104 min 15 s) and 12,039 s of CPU (200 CPU-minutes): within the 120
+minute limit, over the 180 CPU-minute aim, which stands in `signoff/pending`. Before it, the first run of the drawn core (commit 65e390c, sparse
+solver) took 2874 s and 299 CPU-minutes (user and system) and ended SIGNOFF FAIL for lifecapmonitor (unit_error
+with a 4-tick wake count, the noise goal's figure name and the OTA fault's run at ss, each mended
+since); the run of 56ef1a8 took 1935 s. Where the CPU goes, per testbench and fault, is in doc/ci_cpu.rst (generated
+from the run of 514a8ce) and doc/notes/ci-time.rst.
+
+Scan CPU time: in the run of 514a8ce the fifteen scans took 242 to 320 s of ngspice CPU each with
+the machine full, twelve of them within the 5 minute target; in the run on 2 cores, with other work beside it, they took 318 to 501 s. The target is not
+shown at every corner and stands in `signoff/pending` (doc/notes/scan-cpu-time.rst).
 
 The sequencer's share of the active current comes from the kit's cell netlists, which carry no
 junction areas or cell wiring; the same cells extracted from the kit's layout drew 22.7 µA
 against 10.0 µA in a run of the sequencer alone at tt, which stands in `signoff/pending`
 (doc/notes/power-sequencer-cell-junctions.rst).
 
-Records of runs outside CI: `make tolerance` at commit fffe746 (doc/notes/scan-tolerance.rst:
-largest shift of a unit's Vn at half the tolerance 3.61 µV, with the analog tester clock 4.21 µV,
-both at ff, against 5 µV), the mismatch record at commit fffe746 (doc/mismatch.rst: 16 samples at
-tt, worst 0.0070 %; the make target's two commands were run by hand with `-j 5` beside make
-tolerance), `make crossings` at commit 0b32dd9 (doc/crossings.rst: every row met at all five
-crossings, with the power testbench of that commit, which ran the sequencer in d_cosim), and the
-readout model's records, whose figures come from the model: `make averaging` at commit 19224fe
-(doc/averaging.rst: σ of ΔCn/<C> 0.057 to 0.068 % from one CDS pair and 0.0063 to 0.0092 % from
-the mean of 64) and `make statistics` at commit 9ba8d50 (doc/statistics.rst: 300 arrays, spread
-of ΔCn/<C> 0.0204 to 0.0239 % by unit, repeatability at 100 samples 0.0075 to 0.0108 % against
-the published 0.0025 %).
-
-CI time: 1935 s (32 min 15 s) on 8 cores, over the 30 minute budget. The array's charge
-testbench and the wake-up testbench were shortened and the monitor's configuration runs at a
-lower priority beside the array's, which took the array's configuration from about 2000 s to
-809 s; the monitor's configuration is now the longest (spec 1610 s, faults 320 s). A run of
-commit 06073dc, whose configuration lacked the logic fault's entry, took 1782 s with its faults
-check at 153 s (doc/notes/ci-time.rst).
-
-Scan CPU time: in this run the fifteen scans took 359 to 439 s of ngspice CPU on one thread each
-with the machine full, and at the chosen tolerance three scans side by side on an idle machine
-took 331 to 337 s, so the 5 minute target is not met and stands in `signoff/pending`
-(doc/notes/scan-cpu-time.rst).
+Records of runs outside CI: `make crossings` at commit 514a8ce (doc/crossings.rst: every row met
+at all five crossings on the extracted core; noise at most 197.7 µV, reset phase margin at least
+64.6°, the first pair of the wake-up 0.1 to 7.0 µV off its repeat, array charge at most
+0.00066 %), `make tolerance` at commit 514a8ce (doc/notes/scan-tolerance.rst: largest shift of a unit's Vn
+at half the tolerance 3.67 µV, with the analog tester clock 4.45 µV, both at ff, against 5 µV).
+The following records predate the drawn OTA, buffer and bias and were not rerun on them: the mismatch record at commit fffe746 (doc/mismatch.rst: 16 samples at
+tt, worst 0.0070 %), and the readout model's records, whose figures come from the model:
+`make averaging` at commit 19224fe (doc/averaging.rst: σ of ΔCn/<C> 0.057 to 0.068 % from one CDS
+pair and 0.0063 to 0.0092 % from the mean of 64, at the noise of that commit, 204.5 µV at ff) and
+`make statistics` at commit 9ba8d50 (doc/statistics.rst: 300 arrays, spread of ΔCn/<C> 0.0204 to
+0.0239 % by unit, repeatability at 100 samples 0.0075 to 0.0108 % against the published
+0.0025 %).
 
 ## Use
 
@@ -127,7 +142,7 @@ took 331 to 337 s, so the 5 minute target is not met and stands in `signoff/pend
 | `make plots` | redraws doc/plots/scan_waveform.png from a signoff scan at tt (needs matplotlib, installed on first use) |
 | `make datasheet` | doc/characteristics.rst and the datasheet's plots of per-unit error, noise spectrum and wake-up, from the output folders of a whole `signoff run` of every configuration |
 | `make ci-cpu` | doc/ci_cpu.rst, the ngspice CPU of every run of the last whole `signoff run` of each configuration, per testbench and per planted fault |
-| `make tolerance` | the scan at tt, ss and ff at its tolerance, at half of it and with an analog tester clock, printing the largest per-unit shift (about 25 minutes on 8 cores) |
+| `make tolerance` | the scan at tt, ss and ff at its tolerance, at half of it and with an analog tester clock, printing the largest per-unit shift (about 40 minutes on 6 cores) |
 | `make mismatch` | 16 fixed-seed mismatch samples of the scan at tt, written to doc/mismatch.rst |
 | `make crossings` | each block's shortest testbench at the crossings of the supply, temperature and passive ranges, written to doc/crossings.rst |
 | `make averaging` | the readout model's repeatability from one CDS pair and from the mean of 64 at each corner, written to doc/averaging.rst |
