@@ -291,4 +291,5 @@ On eight cores CI is within its 30 minute budget and its 180 CPU-minute aim, and
 the 120 minute limit. On two cores beside other work the same ngspice runs took more CPU than on
 eight (the fifteen scans 318 to 501 s against 242 to 320 s, for the same time points), and the
 CPU aim was not met there; it stands in signoff/pending until a run on two cores of a quiet
-machine shows it. The runs of the final tree are in the README.
+machine shows it. CI was not rerun on the later commits, which change documents and two generated
+texts only.
