@@ -54,10 +54,9 @@ Waveforms
 
 .. figure:: plots/scan_waveform.png
 
-   First CDS pair of a field scan (unit 0) on the extracted array at tt, 1.8 V, 27 C, drawn by
-   ``python3 -m lifecap.waveform`` (the second step of ``make plots``) from the tt run of
-   ``signoff sim signoff/lifecapmonitor.toml scan --corner tt,ss,ff --samples 0 -j 3`` at
-   the tree of commit 27394c3. The OTA output steps by 0.3 V in the Vref1 half and stays at Vcm in the Vcm
+   First CDS pair of a field scan (unit 0) on the extracted core at tt, 1.8 V, 27 C, drawn by
+   ``python3 -m lifecap.waveform`` (the second step of ``make plots``) from the tt scan of the
+   sign-off run named under Electrical characteristics (.ci/run on commit 514a8ce). The OTA output steps by 0.3 V in the Vref1 half and stays at Vcm in the Vcm
    half. The tester reads the pin at the end of tick 15, while valid is high.
 
 Pins

@@ -153,8 +153,10 @@ Changes
   (doc/ci_cpu.rst, a generated file). ``.ci/run`` prints its own CPU (``times`` of its shell,
   which counts every process it waited for) beside its wall time.
 - The droop and wake-up testbenches clock the sequencer with digital edges, as the scan does:
-  droop 89 s of CPU at ff in place of 358 s, with the same 10 uV (doc/notes/droop-wakeup-digital-clock.rst).
-- KLU. Every transient testbench but the noise one runs on ngspice's KLU solver
+  droop 89 s of CPU at ff in place of 358 s, with the same 10 uV
+  (doc/notes/droop-wakeup-digital-clock.rst); this was already in the run of 65e390c.
+- KLU, the main change between the runs of 65e390c and 514a8ce in the table below (the others: a 6-tick wake count and
+  gear in the OTA stability hold step). Every transient testbench but the noise one runs on ngspice's KLU solver
   (``.options klu``); the noise testbench keeps the sparse solver, which .noise needs. The ff scan
   took 263 s in place of 347 s over the same time points with no unit's Vn moved by more than
   1 nV (doc/notes/scan-cpu-time.rst), and the array's charge testbench at ss read within

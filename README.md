@@ -22,20 +22,19 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 ```
 
 ## Results
-
-Every figure in the table is from one run, `.ci/run` on a clean clone of commit 514a8ce on 8
-cores, started with an empty HOME and a bare system PATH. In that run `signoff run` ended SIGNOFF
-PASS for all five configurations (lifecapmonitor, lifecap_array, lifecap_ota, lifecap_buffer and
+Every figure in the table is from one run, `.ci/run` on a clean clone of commit 514a8ce on 8 cores,
+started with an empty HOME and a bare system PATH. In that run `signoff run` ended SIGNOFF PASS for
+all five configurations (lifecapmonitor, lifecap_array, lifecap_ota, lifecap_buffer and
 lifecap_bias), every planted fault was caught, and the run exited 0. Later commits change only
-documents, signoff/pending and two generated texts (a line of the mismatch record, the wake-up
-plot's title). In every testbench the array,
-the OTA, the buffer and the bias block are their extracted layouts (capacitance only), and
+documents, signoff/pending, the scan waveform plot (redrawn from the run's tt scan) and two
+generated texts (a line of the mismatch record, the wake-up plot's title). In every testbench the
+array, the OTA, the buffer and the bias block are their extracted layouts (capacitance only), and
 lifecap_top keeps estimated loads only for the wires between the blocks: the "extracted core" of
-the Source column. signoff itself labels the noise and power rows "met on the schematic",
-because the noise testbench adds its own kT/C check capacitor and the power testbench runs the
-sequencer's kit cells from the kit's schematic netlists. The corners are tt (1.8 V, 27 C), ss
-(1.62 V, −40 C) and ff (1.98 V, 85 C); the noise rows are .noise estimates at 85 C. The
-datasheet's characteristics table (doc/characteristics.rst) is generated from the same run.
+the Source column. signoff itself labels the noise and power rows "met on the schematic", because
+the noise testbench adds its own kT/C check capacitor and the power testbench runs the sequencer's
+kit cells from the kit's schematic netlists. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C)
+and ff (1.98 V, 85 C); the noise rows are .noise estimates at 85 C. The datasheet's characteristics
+table (doc/characteristics.rst) is generated from the same run.
 
 The Before column is the run that closed the specification, `.ci/run` on a clean clone of commit
 56ef1a8, in which only the array was drawn and the OTA, buffer and bias were schematics with
@@ -74,10 +73,10 @@ estimated loads.
 | area: array, OTA, buffer, bias | reported | 30,524, 5,388, 3,603, 1,284 µm² | | analog core 40,799 µm² | array 30,524 µm² | | drawn |
 | sequencer core area | reported | 6,314 µm² | | die 7,123 µm², cells 2,900 µm², 325 cells | 6,681 µm² | flow | routed |
 
-Rows that moved the wrong way, and why, as far as was run: unit_error's worst mismatch sample
-rose from 0.0077 to 0.0110 % (ss sample 4, unit 15). The mismatch draws follow the netlist's
-device list, and the drawn core has 271 transistors in place of 56, so the samples are other
-arrays than before; the same sample read 0.0108 % in the first run of the drawn core with a
+Rows that moved the wrong way, and why, as far as was run: unit_error's worst mismatch sample rose
+from 0.0077 to 0.0110 % (ss sample 4, unit 15). The mismatch draws follow the netlist's device
+list, and the drawn OTA, buffer and bias carry 271 transistors in place of 56, so the samples are
+other arrays than before; the same sample read 0.0108 % in the first run of the drawn core with a
 4-tick wake count, so the wake count is not the cause. An earlier spread of this kind at ss was
 traced to the tiles' own mismatch (doc/notes/unit-top-switch-spread.rst); this one was not traced
 further. On the extracted blocks buffer_phase_margin lost 1.8° and the hold phase margin 0.3°,
@@ -92,41 +91,43 @@ stage_additive_term, mim_shield_on_mirror (a metal 2 plate under the OTA's load 
 mirror line) by ota_reset_phase_margin, sample_ends_with_reset by sequencer_bench, and
 top_strap_beside_out by array_charge_match. The model with a charge term removed fails
 model_vn_agreement (tests/test_model_vn_row.py: 1256 µV without the hold charge, 64.4 µV with an
-ideal amplifier, against 1.79 µV for the whole model, on the records of a model run at tt of
-commit 1b1062e kept in tests/cases).
+ideal amplifier, against 1.79 µV for the whole model, on the records of a model run at tt of commit
+1b1062e kept in tests/cases).
 
-CI time and CPU: the run of commit 514a8ce took 1368 s (22 min 48 s) on 8 cores and 8,435 s of
-CPU (140 CPU-minutes, as `.ci/run` prints it; `/usr/bin/time` gave 8,357 s user and 78 s
-system). Under `taskset -c 0,1` on a clean clone of the same commit, started while
-crossings and tolerance runs of that commit used the other six cores, every configuration ended
-SIGNOFF PASS in 6255 s (104 min 15 s) and 12,039 s of CPU (200 CPU-minutes): within the 120
-minute limit, over the 180 CPU-minute aim, which stands in `signoff/pending`. Before it, the first run of the drawn core (commit 65e390c, sparse
-solver) took 2874 s and 299 CPU-minutes (user and system) and ended SIGNOFF FAIL for lifecapmonitor (unit_error
-with a 4-tick wake count, the noise goal's figure name and the OTA fault's run at ss, each mended
-since); the run of 56ef1a8 took 1935 s. Where the CPU goes, per testbench and fault, is in doc/ci_cpu.rst (generated
-from the run of 514a8ce) and doc/notes/ci-time.rst.
+CI time and CPU: the run of commit 514a8ce took 1368 s (22 min 48 s) on 8 cores and 8,435 s of CPU
+(140 CPU-minutes, as `.ci/run` prints it; `/usr/bin/time` gave 8,357 s user and 78 s system). Under
+`taskset -c 0,1` on a clean clone of the same commit, started while crossings and tolerance runs of
+that commit used the other six cores, every configuration ended SIGNOFF PASS in 6255 s (104 min 15
+s) and 12,039 s of CPU (200 CPU-minutes): within the 120 minute limit, over the 180 CPU-minute aim,
+which stands in `signoff/pending`. Before it, the first run of the drawn core (commit 65e390c,
+sparse solver) took 2874 s and 299 CPU-minutes (user and system) and ended SIGNOFF FAIL for
+lifecapmonitor (unit_error with a 4-tick wake count, the noise goal's figure name and the OTA
+fault's run at ss, each mended since); the run of 56ef1a8 took 1935 s. Where the CPU goes, per
+testbench and fault, is in doc/ci_cpu.rst (generated from the run of 514a8ce) and
+doc/notes/ci-time.rst.
 
 Scan CPU time: in the run of 514a8ce the fifteen scans took 242 to 320 s of ngspice CPU each with
-the machine full, twelve of them within the 5 minute target; in the run on 2 cores, with other work beside it, they took 318 to 501 s. The target is not
-shown at every corner and stands in `signoff/pending` (doc/notes/scan-cpu-time.rst).
+the machine full, twelve of them within the 5 minute target; in the run on 2 cores, with other work
+beside it, they took 318 to 501 s. The target is not shown at every corner and stands in
+`signoff/pending` (doc/notes/scan-cpu-time.rst).
 
 The sequencer's share of the active current comes from the kit's cell netlists, which carry no
-junction areas or cell wiring; the same cells extracted from the kit's layout drew 22.7 µA
-against 10.0 µA in a run of the sequencer alone at tt, which stands in `signoff/pending`
+junction areas or cell wiring; the same cells extracted from the kit's layout drew 22.7 µA against
+10.0 µA in a run of the sequencer alone at tt, which stands in `signoff/pending`
 (doc/notes/power-sequencer-cell-junctions.rst).
 
-Records of runs outside CI: `make crossings` at commit 514a8ce (doc/crossings.rst: every row met
-at all five crossings on the extracted core; noise at most 197.7 µV, reset phase margin at least
-64.6°, the first pair of the wake-up 0.1 to 7.0 µV off its repeat, array charge at most
-0.00066 %), `make tolerance` at commit 514a8ce (doc/notes/scan-tolerance.rst: largest shift of a unit's Vn
-at half the tolerance 3.67 µV, with the analog tester clock 4.45 µV, both at ff, against 5 µV).
-The following records predate the drawn OTA, buffer and bias and were not rerun on them: the mismatch record at commit fffe746 (doc/mismatch.rst: 16 samples at
-tt, worst 0.0070 %), and the readout model's records, whose figures come from the model:
-`make averaging` at commit 19224fe (doc/averaging.rst: σ of ΔCn/<C> 0.057 to 0.068 % from one CDS
-pair and 0.0063 to 0.0092 % from the mean of 64, at the noise of that commit, 204.5 µV at ff) and
-`make statistics` at commit 9ba8d50 (doc/statistics.rst: 300 arrays, spread of ΔCn/<C> 0.0204 to
-0.0239 % by unit, repeatability at 100 samples 0.0075 to 0.0108 % against the published
-0.0025 %).
+Records of runs outside CI: `make crossings` at commit 514a8ce (doc/crossings.rst: every row met at
+all five crossings on the extracted core; noise at most 197.7 µV, reset phase margin at least
+64.6°, the first pair of the wake-up 0.1 to 7.0 µV off its repeat, array charge at most 0.00066 %),
+`make tolerance` at commit 514a8ce (doc/notes/scan-tolerance.rst: largest shift of a unit's Vn at
+half the tolerance 3.67 µV, with the analog tester clock 4.45 µV, both at ff, against 5 µV). The
+following records predate the drawn OTA, buffer and bias and were not rerun on them: the mismatch
+record at commit fffe746 (doc/mismatch.rst: 16 samples at tt, worst 0.0070 %), and the readout
+model's records, whose figures come from the model: `make averaging` at commit 19224fe
+(doc/averaging.rst: σ of ΔCn/<C> 0.057 to 0.068 % from one CDS pair and 0.0063 to 0.0092 % from the
+mean of 64, at the noise of that commit, 204.5 µV at ff) and `make statistics` at commit 9ba8d50
+(doc/statistics.rst: 300 arrays, spread of ΔCn/<C> 0.0204 to 0.0239 % by unit, repeatability at 100
+samples 0.0075 to 0.0108 % against the published 0.0025 %).
 
 ## Use
 
