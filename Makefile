@@ -33,7 +33,7 @@ build/model/lifecap_readout_tb.vvp: rtl/lifecap_sequencer.sv model/lifecap_reado
 SEQUENCER_PINS := clk rst_n wake tm strobe pd $(foreach unit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,sel$(unit)) \
   reset sample sample_wide hold ref_vref1 ref_vcm valid frame busy
 
-synth: build/synth/lifecap_sequencer.v build/synth/lifecap_sequencer.spice
+synth: build/synth/lifecap_sequencer.v build/synth/lifecap_sequencer.spice build/synth/lifecap_sequencer_drawn.spice
 
 build/synth/lifecap_sequencer.v: rtl/lifecap_sequencer_synth.tcl rtl/lifecap_sequencer.sv
 	mkdir -p build/synth
@@ -41,6 +41,10 @@ build/synth/lifecap_sequencer.v: rtl/lifecap_sequencer_synth.tcl rtl/lifecap_seq
 
 build/synth/lifecap_sequencer.spice: build/synth/lifecap_sequencer.v lifecap/gate_netlist.py
 	$(PYTHON) -m lifecap.gate_netlist $< $@ --pins $(SEQUENCER_PINS)
+
+# the same with every kit cell as extracted from the kit's layout, junctions and cell wiring included
+build/synth/lifecap_sequencer_drawn.spice: build/synth/lifecap_sequencer.spice lifecap/kit_cells.py
+	$(PYTHON) -m lifecap.kit_cells $< $@ --config $(CONFIG)
 
 # the sequencer through the stock OpenROAD flow, with its figures; FLOW_WORK is its WORK_HOME
 FLOW_WORK ?= build/flow

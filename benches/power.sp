@@ -3,7 +3,9 @@ lifecap supply current in power-down and during a scan
 * same currents as the default solver
 .options klu
 .include $ROOT/cells/lifecap_top.spice
-.include $ROOT/build/synth/lifecap_sequencer.spice
+* the sequencer's kit cells as extracted from their layout, since the kit's schematic cells have
+* no junction areas or cell wiring and draw less than half the current
+.include $ROOT/build/synth/lifecap_sequencer_drawn.spice
 
 * bench supplies and references
 vdda vdda 0 {vdd}
@@ -32,7 +34,7 @@ rwake wake_source wake 50
 rtm tm_source tm 50
 rstrobe strobe_source strobe 50
 
-* synthesised sequencer on the kit's cell transistors, fed from its own vccd source
+* synthesised sequencer on the kit's extracted cells, fed from its own vccd source
 xsequencer vccd_sequencer 0 clk rst_n wake tm strobe pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 reset sample sample_wide hold ref_vref1 ref_vcm
 + valid frame busy lifecap_sequencer

@@ -191,8 +191,9 @@ by rerunning its CI on a clean clone. Each case below was shown on that circuit.
    * - L5
      - The active current leaves out the sequencer, which runs as RTL in d_cosim.
      - minor
-     - The power testbench simulates the synthesised sequencer as kit-cell transistors, fed from
-       its own vccd source, and counts its current in the active figure.
+     - The power testbench simulates the synthesised sequencer on the kit's cells as extracted
+       from their layout, fed from its own vccd source, and counts its current in the active
+       figure. The routed sequencer is not simulated (signoff/pending).
      - active_current row at tt and pd_current row at ff. The testbench prints the sequencer's
        share (seq_current_ma) beside the total, averaged from the first to the third rising
        edge of valid in the field scan.

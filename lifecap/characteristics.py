@@ -19,7 +19,7 @@ SOURCES = {
     "noise": CORE,
     "wakeup": CORE,
     "droop": CORE,
-    "power": CORE + ", sequencer as kit-cell transistors",
+    "power": CORE + ", sequencer on kit cells extracted from their layout",
     "ota_stability": CORE,
     "buffer_stability": "extracted buffer and bias",
     "array_charge": "extracted array",
