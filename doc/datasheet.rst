@@ -292,10 +292,11 @@ The table below is generated from the figures of the sign-off run it names. In e
 the array, the OTA, the buffer and the bias block are their extracted layouts (capacitance only),
 and lifecap_top keeps estimated loads only for the wires between the blocks. The noise rows
 are .noise estimates, because ngspice has no periodic noise analysis. The active current counts
-the bias, the OTA, the buffer, the array's gating and the sequencer as kit-cell transistors (its
-share 0.0100 mA at tt and 0.0186 mA at ff); the kit's cell netlists carry no junction areas or
-cell wiring, and the same cells extracted from the kit's layout drew 22.7 uA against 10.0 uA in a
-run of the sequencer alone at tt (doc/notes/power-sequencer-cell-junctions.rst).
+the bias, the OTA, the buffer, the array's gating and the synthesised sequencer on the kit's
+cells as extracted from their layout (its share 0.0227 mA at tt and 0.0314 mA at ff). The
+sequencer as routed by the flow, with its clock tree and wiring, drew 44.6 uA in a run of the
+sequencer alone at tt, which would put the active current at about 0.426 mA
+(doc/notes/power-sequencer-cell-junctions.rst).
 
 .. include:: characteristics.rst
 

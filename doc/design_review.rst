@@ -352,9 +352,10 @@ on eight cores and on two.
        machine; every testbench prints its ngspice CPU, tabulated by ``make ci-cpu``; .ci/run
        prints its CPU beside its wall time.
      - The CI runs in the README and doc/notes/ci-time.rst: commit 514a8ce passed on 8 cores
-       in 1368 s and 140 CPU-minutes and under ``taskset -c 0,1`` in 104 min and 200
-       CPU-minutes with other runs beside it. CI's CPU on two cores and the scan's CPU stay in
-       signoff/pending with their figures and the attempts.
+       in 1368 s and 140 CPU-minutes; commit 6b25cb8 passed under ``taskset -c 0,1`` on an idle
+       machine in 94 min and 178 CPU-minutes, and on 8 cores in 2024 s and 205 CPU-minutes, with
+       its unchanged testbenches taking 1.2 to 1.9 times their earlier CPU. CI's time, its CPU
+       and the scan's CPU stay in signoff/pending with their figures and the attempts.
 
 Cases found while drawing the core
 ----------------------------------

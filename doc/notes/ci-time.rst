@@ -181,7 +181,9 @@ ngspice CPU per testbench
 Each run's ngspice CPU as its log prints it, summed over the runs of a whole sign-off on eight
 cores (``python3 -m lifecap.ci_cpu`` on the output folders of each CI run). The first column is
 the first CI run of the drawn core (commit 65e390c: sparse solver, 4-tick wake count), the second
-the run of commit 514a8ce (KLU, 6-tick wake count).
+the run of commit 514a8ce (KLU, 6-tick wake count). The last two are the runs of commit 6b25cb8 on
+eight cores and on two, whose testbenches are those of 514a8ce but for the power testbench, which
+runs the sequencer on kit cells extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -190,70 +192,104 @@ the run of commit 514a8ce (KLU, 6-tick wake count).
      - Runs
      - 65e390c (s)
      - 514a8ce (s)
+     - 6b25cb8, 8 cores (s)
+     - 6b25cb8, 2 cores (s)
    * - monitor spec, scan
      - 15
      - 9115
      - 4171
+     - 6224
+     - 4975
    * - monitor spec, model
      - 3
      - 1774
      - 886
+     - 1125
+     - 1117
    * - monitor spec, power
      - 2
      - 1273
      - 958
+     - 1307
+     - 1319
    * - monitor spec, ota_stability
      - 4
      - 470
      - 161
+     - 220
+     - 211
    * - monitor spec, wakeup
      - 3
      - 454
      - 188
+     - 356
+     - 302
    * - monitor spec, stage
      - 3
      - 163
      - 83
+     - 103
+     - 111
    * - monitor spec, droop
      - 1
      - 91
      - 38
+     - 67
+     - 54
    * - monitor spec, buffer_stability
      - 3
      - 54
      - 46
+     - 62
+     - 56
    * - monitor spec, noise
      - 3
      - 32
      - 25
+     - 42
+     - 27
    * - monitor fault bias_pulldown_on_pin, wakeup
      - 3
      - 433
      - 171
+     - 293
+     - 266
    * - monitor fault mim_shield_on_mirror, ota_stability
      - 3
      - 248
      - 107
+     - 150
+     - 160
    * - monitor fault bottom_strap_under_sum, stage
      - 3
      - 160
      - 85
+     - 115
+     - 120
    * - array spec, array_charge
      - 3
      - 1576
      - 613
+     - 925
+     - 788
    * - array fault top_strap_beside_out, array_charge
      - 3
      - 1528
      - 556
+     - 929
+     - 811
    * - OTA, buffer and bias rows
      - 9
      - 30
      - 30
+     - 35
+     - 34
    * - total
      -
      - 17,403
      - 8,119
+     - 11,953
+     - 10,351
 
 In the run of 65e390c the fifteen scans took 543 to 695 s each with the machine full; in the run
 of 514a8ce they took 242 to 320 s. Most of the rest of the CPU is the flow, the layout checks and
@@ -288,10 +324,29 @@ Result
      - SIGNOFF PASS for all five
      - monitor spec 5001 s and faults 282 s, then the array's 449 s and 475 s, the three
        blocks 59 s
+   * - commit 01f128e, 2 cores, with power and sequencer simulations, the power testbench's
+       crossings and the mismatch record on up to six other cores for parts of the run
+     - 6321 s (105 min)
+     - 12,122 s (202 CPU-minutes)
+     - SIGNOFF PASS for all five
+     - monitor spec and faults
+   * - commit 6b25cb8, 8 cores
+     - 2024 s
+     - 12,358 s (205 CPU-minutes)
+     - SIGNOFF PASS for all five
+     - monitor spec 1703 s and faults 309 s; the array's 518 s and 524 s beside it
+   * - commit 6b25cb8, 2 cores (``taskset -c 0,1``), nothing else running on the machine
+     - 5660 s (94 min)
+     - 10,717 s (178 CPU-minutes)
+     - SIGNOFF PASS for all five
+     - monitor spec 4260 s and faults 303 s, then the array's 518 s and 524 s
 
-On eight cores CI is within its 30 minute budget and its 180 CPU-minute aim, and on two within
-the 120 minute limit. On two cores beside other work the same ngspice runs took more CPU than on
-eight (the fifteen scans 318 to 501 s against 242 to 320 s, for the same time points), and the
-CPU aim was not met there; it stands in signoff/pending until a run on two cores of a quiet
-machine shows it. CI was not rerun on the later commits, which change documents and two generated
-texts only.
+Every configuration passed in every run since 514a8ce, on two cores within the 120 minute limit.
+The CPU of the same ngspice runs moves with the state of the machine by more than the distance to
+the aims. On two cores of an otherwise idle machine the final tree took 178 CPU-minutes in 94 min
+(fifteen scans 276 to 388 s). On eight cores the same tree took 205 CPU-minutes and 2024 s, with
+every testbench that did not change since 514a8ce taking 1.2 to 1.9 times its CPU in the run of
+514a8ce (the fifteen scans 385 to 456 s against 242 to 320 s, for the same decks). A short
+sequencer deck run alone on one core took 56.4 s and, 40 minutes later, 46.7 s. So the 30 minute
+budget and the 180 CPU-minute aim are met in some runs of the same decks and missed in others, and
+both stand in signoff/pending with the figures of each run.

@@ -198,3 +198,7 @@ same time points, and the chosen runs of ``make tolerance`` beside that run took
 (doc/notes/scan-tolerance.rst). The CPU time of the same run moves by more than the distance to
 the target with what else the machine runs, so the target is not shown at every corner and stays
 in signoff/pending.
+
+The CI runs of commit 6b25cb8 ran the same scan decks. On eight cores the fifteen scans took 385
+to 456 s each, and on two cores of an otherwise idle machine 276 to 388 s (nominal tt, ss and ff
+340, 348 and 342 s), so on that day the target was missed even with one scan a core.

@@ -22,17 +22,18 @@ test mode, one half-measurement per strobe. In the field it wakes, scans the six
 ```
 
 ## Results
-Every figure in the table is from one run, `.ci/run` on a clean clone of commit 514a8ce on 8 cores,
+Every figure in the table is from one run, `.ci/run` on a clean clone of commit 6b25cb8 on 8 cores,
 started with an empty HOME and a bare system PATH. In that run `signoff run` ended SIGNOFF PASS for
 all five configurations (lifecapmonitor, lifecap_array, lifecap_ota, lifecap_buffer and
-lifecap_bias), every planted fault was caught, and the run exited 0. Later commits change only
-documents, signoff/pending, the scan waveform plot (redrawn from the run's tt scan) and two
-generated texts (a line of the mismatch record, the wake-up plot's title). In every testbench the
+lifecap_bias), every planted fault was caught, and the run exited 0. Every figure but the active
+current's is the same, to its last printed digit, as in the run of commit 514a8ce, whose
+testbenches differ only in the power testbench's sequencer cells. Later commits change only
+documents, signoff/pending and generated records. In every testbench the
 array, the OTA, the buffer and the bias block are their extracted layouts (capacitance only), and
 lifecap_top keeps estimated loads only for the wires between the blocks: the "extracted core" of
 the Source column. signoff itself labels the noise and power rows "met on the schematic", because
-the noise testbench adds its own kT/C check capacitor and the power testbench runs the sequencer's
-kit cells from the kit's schematic netlists. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C)
+the noise testbench adds its own kT/C check capacitor and the drivers in lifecap_top (buf_2, buf_4
+and inv_2) come from the kit's schematic netlists. The corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C)
 and ff (1.98 V, 85 C); the noise rows are .noise estimates at 85 C. The datasheet's characteristics
 table (doc/characteristics.rst) is generated from the same run.
 
@@ -55,7 +56,7 @@ estimated loads.
 | wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.51 µs | every corner | first pair 0 to 5.1 µV off its repeat | 2.63 µs (0.4 to 2.4 µV) | wakeup | extracted core |
 | droop, held output over 20 µs | ≤ 100 µV | 9 µV | ff | | 10 µV | droop | extracted core |
 | pd_current, vdda, bench bias off | ≤ 500 nA | 7.5 nA | ff | | 5.3 nA | power | extracted core |
-| active_current, sequencer as kit-cell transistors counted | ≤ 1.0 mA | 0.391 mA | tt | sequencer's share 0.0100 mA | 0.382 mA | power | extracted core |
+| active_current, sequencer on kit cells extracted from their layout | ≤ 1.0 mA | 0.404 mA | tt | sequencer's share 0.0227 mA | 0.382 mA | power | extracted core, sequencer's cells extracted |
 | ota_phase_margin, hold | ≥ 60° | 84.6° | ff | 84.6 to 93.6° | 84.9° | ota_stability | extracted core |
 | ota_reset_phase_margin (β = 1), project row | ≥ 60° | 68.5° | tt | 68.5 to 69.3° | 66.8° | ota_stability | extracted core |
 | ota_phase_margin_ff_low_supply, project row (ff, 1.62 V, 85 C) | ≥ 60° | 85.9° | ff, 1.62 V | | 86.2° | ota_stability | extracted core |
@@ -94,35 +95,41 @@ model_vn_agreement (tests/test_model_vn_row.py: 1256 µV without the hold charge
 ideal amplifier, against 1.79 µV for the whole model, on the records of a model run at tt of commit
 1b1062e kept in tests/cases).
 
-CI time and CPU: the run of commit 514a8ce took 1368 s (22 min 48 s) on 8 cores and 8,435 s of CPU
-(140 CPU-minutes, as `.ci/run` prints it; `/usr/bin/time` gave 8,357 s user and 78 s system). Under
-`taskset -c 0,1` on a clean clone of the same commit, started while crossings and tolerance runs of
-that commit used the other six cores, every configuration ended SIGNOFF PASS in 6255 s (104 min 15
-s) and 12,039 s of CPU (200 CPU-minutes): within the 120 minute limit, over the 180 CPU-minute aim,
-which stands in `signoff/pending`. Before it, the first run of the drawn core (commit 65e390c,
-sparse solver) took 2874 s and 299 CPU-minutes (user and system) and ended SIGNOFF FAIL for
-lifecapmonitor (unit_error with a 4-tick wake count, the noise goal's figure name and the OTA
-fault's run at ss, each mended since); the run of 56ef1a8 took 1935 s. Where the CPU goes, per
-testbench and fault, is in doc/ci_cpu.rst (generated from the run of 514a8ce) and
-doc/notes/ci-time.rst.
+CI time and CPU: the run of commit 6b25cb8 that made the table took 2024 s on 8 cores and 12,358 s
+of CPU (205 CPU-minutes, as `.ci/run` prints it). Under `taskset -c 0,1` on a clean clone of the
+same commit, with nothing else running on the machine, every configuration ended SIGNOFF PASS in
+5660 s (94 min 20 s) and 10,717 s of CPU (178 CPU-minutes). The run of commit 514a8ce took 1368 s
+and 140 CPU-minutes on 8 cores. Between those runs only the power testbench changed, yet every
+other testbench took 1.2 to 1.9 times more CPU in the later 8-core run, so the machine's speed,
+not the change, set most of the difference. The 30 minute budget on 8 cores and the 180
+CPU-minute aim are met in some runs and missed in others, and both stand in `signoff/pending`.
+The first run of the drawn core (commit 65e390c, sparse solver) took 2874 s and 299 CPU-minutes
+and ended SIGNOFF FAIL for lifecapmonitor (each cause mended since); the run of 56ef1a8 took
+1935 s. Where the CPU goes, per testbench and fault, is in doc/ci_cpu.rst (generated from the
+8-core run of 6b25cb8) and doc/notes/ci-time.rst.
 
-Scan CPU time: in the run of 514a8ce the fifteen scans took 242 to 320 s of ngspice CPU each with
-the machine full, twelve of them within the 5 minute target; in the run on 2 cores, with other work
-beside it, they took 318 to 501 s. The target is not shown at every corner and stands in
+Scan CPU time: the fifteen scans took 242 to 320 s of ngspice CPU each in the 8-core run of
+514a8ce, 385 to 456 s in the 8-core run of 6b25cb8, and 276 to 388 s in its 2-core run on an idle
+machine, for the same decks. The 5 minute target is not shown at every corner and stands in
 `signoff/pending` (doc/notes/scan-cpu-time.rst).
 
-The sequencer's share of the active current comes from the kit's cell netlists, which carry no
-junction areas or cell wiring; the same cells extracted from the kit's layout drew 22.7 µA against
-10.0 µA in a run of the sequencer alone at tt, which stands in `signoff/pending`
+The power testbench runs the synthesised sequencer on the kit's cells as extracted from their
+layout (junctions and cell wiring), which raised its share of the active current at tt from
+0.0100 mA on the kit's schematic cells to 0.0227 mA, and the total from 0.391 to 0.404 mA. The
+sequencer as routed by the flow, with its clock tree, hold buffers and wiring extracted, drew
+44.6 µA against 22.9 µA in a run of the sequencer alone at tt outside the project; it is not
+simulated in the testbench and stands in `signoff/pending`
 (doc/notes/power-sequencer-cell-junctions.rst).
 
-Records of runs outside CI: `make crossings` at commit 514a8ce (doc/crossings.rst: every row met at
-all five crossings on the extracted core; noise at most 197.7 µV, reset phase margin at least
-64.6°, the first pair of the wake-up 0.1 to 7.0 µV off its repeat, array charge at most 0.00066 %),
+Records of runs outside CI: `make crossings` at commit 514a8ce, its power testbench rerun at commit
+a7deea7 with the extracted sequencer cells (doc/crossings.rst: every row met at all five crossings
+on the extracted core; noise at most 197.7 µV, reset phase margin at least 64.6°, the first pair of
+the wake-up 0.1 to 7.0 µV off its repeat, array charge at most 0.00066 %, active current at most
+0.418 mA), `make mismatch` at commit 94bc6de (doc/mismatch.rst: 16 samples at tt on the extracted
+core, worst 0.0061 %),
 `make tolerance` at commit 514a8ce (doc/notes/scan-tolerance.rst: largest shift of a unit's Vn at
 half the tolerance 3.67 µV, with the analog tester clock 4.45 µV, both at ff, against 5 µV). The
-following records predate the drawn OTA, buffer and bias and were not rerun on them: the mismatch
-record at commit fffe746 (doc/mismatch.rst: 16 samples at tt, worst 0.0070 %), and the readout
+following records predate the drawn OTA, buffer and bias and were not rerun on them: the readout
 model's records, whose figures come from the model: `make averaging` at commit 19224fe
 (doc/averaging.rst: σ of ΔCn/<C> 0.057 to 0.068 % from one CDS pair and 0.0063 to 0.0092 % from the
 mean of 64, at the noise of that commit, 204.5 µV at ff) and `make statistics` at commit 9ba8d50
