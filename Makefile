@@ -29,7 +29,7 @@ build/model/lifecap_readout_tb.vvp: rtl/lifecap_sequencer.sv model/lifecap_reado
 	iverilog -g2012 -o $@ $^
 
 # gate-level sequencer on sky130_fd_sc_hd at tt (the reset test makes its own from the same script),
-# and as kit-cell transistors for the power testbench, its pins in the order of the d_cosim view
+# and as a subcircuit of kit cells, its pins in the order of the d_cosim view
 SEQUENCER_PINS := clk rst_n wake tm strobe pd $(foreach unit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,sel$(unit)) \
   reset sample sample_wide hold ref_vref1 ref_vcm valid frame busy
 
