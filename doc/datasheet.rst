@@ -37,12 +37,12 @@ Block diagram
      - 16 unit tiles and the feedback unit with its T-switch reset, the reference-line select and
        a ring of grounded dummies, drawn and extracted
    * - lifecap_ota
-     - NMOS-input folded-cascode OTA with power-down switches, schematic
+     - NMOS-input folded-cascode OTA with power-down switches, drawn and extracted
    * - lifecap_buffer
-     - two-stage Miller unity follower driving the tester pin, schematic
+     - two-stage Miller unity follower driving the tester pin, drawn and extracted
    * - lifecap_bias
      - mirrors the bench current to the OTA and buffer, input branch kept on in power-down,
-       schematic
+       drawn and extracted
    * - lifecap_sequencer
      - SystemVerilog on sky130_fd_sc_hd, routed by the stock OpenROAD flow
    * - readout model
@@ -78,9 +78,11 @@ Pins
    * - ibias
      - in
      - 10 µA into the pin
-     - bench bias current, off in the power-down test. In power-down the input branch stays
-       on, so the pin and its pad stay at the operating voltage and a wake-up does not
-       recharge them.
+     - bench bias current. It must flow through power-down for the wake-up figure to hold.
+       Switched on together with wake, it leaves the first CDS pair at ss outside the 0.02 %
+       error limit. It is switched off only for the power-down current row. In power-down the
+       input branch stays on, so the pin and its pad stay at the operating voltage and a wake-up
+       does not recharge them.
    * - vref1, vcm
      - in
      - 1.2 V, 0.9 V
@@ -119,7 +121,7 @@ Operating conditions
      - corners tt 27 C, ss -40 C, ff 85 C; noise, droop and power-down rows at 85 C
    * - ibias
      - 10 uA into the pin
-     - off for the power-down row
+     - on through power-down, off only for the power-down row
    * - vref1, vcm
      - 1.2 V and 0.9 V through 100 Ohm
      - every bench-fed pin carries 5 pF of pad, ESD and trace

@@ -356,6 +356,12 @@ on eight cores and on two.
        machine in 94 min and 178 CPU-minutes, and on 8 cores in 2024 s and 205 CPU-minutes, with
        its unchanged testbenches taking 1.2 to 1.9 times their earlier CPU. CI's time, its CPU
        and the scan's CPU stay in signoff/pending with their figures and the attempts.
+   * - N6
+     - Switched off in power-down and on with wake, as the datasheet allowed, the bench current
+       leaves the first CDS pair at ss outside 0.02 %.
+     - minor, for the datasheet
+     - Pins and operating conditions require it through power-down.
+     - Read.
 
 Cases found while drawing the core
 ----------------------------------

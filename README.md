@@ -53,7 +53,7 @@ estimated loads.
 | noise per CDS result, also a [[goal]] at 200 µV | ≤ 250 µVrms | 195.9 µV | ff | 176.7 to 195.9 µV | 204.5 µV (about 211 µV at physical kT/C) | noise | extracted core |
 | noise_sampled_unit, project row | ≥ 40 µV | 66.3 µV | ss | 66.3 to 74.9 µV | 58.7 µV (then through the switch model) | noise | extracted core |
 | noise_high_level, project row | ≤ 10 mV | 0.044 mV | ss | 0.029 to 0.044 mV | 0.046 mV | noise | extracted core |
-| wakeup, from 20 µs of power-down to the first CDS pair | ≤ 3 µs | 2.51 µs | every corner | first pair 0 to 5.1 µV off its repeat | 2.63 µs (0.4 to 2.4 µV) | wakeup | extracted core |
+| wakeup, from 20 µs of power-down with ibias on to the first CDS pair | ≤ 3 µs | 2.51 µs | every corner | first pair 0 to 5.1 µV off its repeat | 2.63 µs (0.4 to 2.4 µV) | wakeup | extracted core |
 | droop, held output over 20 µs | ≤ 100 µV | 9 µV | ff | | 10 µV | droop | extracted core |
 | pd_current, vdda, bench bias off | ≤ 500 nA | 7.5 nA | ff | | 5.3 nA | power | extracted core |
 | active_current, sequencer on kit cells extracted from their layout | ≤ 1.0 mA | 0.404 mA | tt | sequencer's share 0.0227 mA | 0.382 mA | power | extracted core, sequencer's cells extracted |
